@@ -1,0 +1,47 @@
+# skylark-trio: the user's verbs.
+#   make demo     the main job: the rotating amplifier at typical (cmtop 0), prints offset
+#                 and gain, and draws OUT and FB over a DEM cycle (build/demo/dem_cycle.png)
+#   make test     the tests: the measurement helpers, the held vectors, the sequencer check
+#   make signoff  the whole sign-off (`signoff run`), as CI runs it
+#   make blocks   each block's own benches at typical, while designing
+#   make build    the cosim library and the held-state phase vectors
+# Each target sets up what it needs on a fresh machine (a Python venv in build/venv with
+# requirements.txt); the EDA tools (ngspice, Verilator, Icarus, signoff) are the machine's.
+
+SHELL := /bin/bash
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+CORNER ?= tt
+
+.PHONY: all setup build test demo signoff blocks clean
+
+all: build
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	touch $@
+
+include mk/seq.mk
+
+build: setup seq held
+
+test: setup build
+	python -m pytest -q tests
+	$(MAKE) --no-print-directory tb
+
+demo: setup build
+	rm -rf build/demo
+	signoff sim signoff/skylark_trio.toml dem --corner tt --samples 0 --at cmtop=0 --out build/demo/sim
+	python python/plot_dem.py build/demo/sim build/demo/dem_cycle.png
+
+signoff: setup build
+	signoff run signoff/skylark_trio.toml
+
+blocks: setup build
+	for b in bias; do signoff sim benches/blocks/bias.toml $$b --corner $(CORNER) --out build/sim/blk_$$b; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,40 @@
+* idd: VDD current of skylark_trio averaged over one running DEM cycle (the second after
+* reset, between SYNC's first and second rising edges), input +40 mV at CM 1.0 V.
+* Bench: ideal supplies, REF and 5 uA IBIAS (its 5 uA is not VDD current); inputs through
+* 1 kOhm; logic through 1 kOhm with 20 ns edges; OUT loaded with 10 pF.
+.include spice/ppp_core.spice
+.include spice/ppp_analog.spice
+.include spice/skylark_trio.spice
+
+Vvdd VDD 0 {vdd}
+Vdvdd DVDD 0 {dvdd}
+Iib IBIAS 0 -5u
+Vref REF 0 1.0
+Vsp sp 0 1.02
+Vsn sn 0 0.98
+Rsp sp INP 1k
+Rsn sn INN 1k
+Vclk clk0 0 pulse(0 {dvdd} 0 20n 20n 292.5n 625n)
+Rclk clk0 CLK 1k
+Vrst rst0 0 pwl(0 0 2u 0 2.02u {dvdd})
+Rrst rst0 RST_N 1k
+Vtest TEST 0 0
+Vts2 TS2 0 0
+Vts1 TS1 0 0
+Vts0 TS0 0 0
+XDUT VDD 0 DVDD IBIAS INP INN FB REF OUT CLK RST_N TEST TS2 TS1 TS0 SYNC skylark_trio
+Cload OUT 0 10p
+
+.save v(SYNC) i(Vvdd) i(Vdvdd)
+.control
+tran 20n 245u 0 100n
+meas tran tc2 when v(SYNC)=0.9 rise=1
+meas tran tc3 when v(SYNC)=0.9 rise=2
+meas tran ivdd avg i(Vvdd) from=$&tc2 to=$&tc3
+meas tran idvdd avg i(Vdvdd) from=$&tc2 to=$&tc3
+let idd = -ivdd*1e6
+let iddd = -idvdd*1e6
+echo "idd_ua = $&idd"
+echo "idvdd_ua = $&iddd"
+.endc
+.end

@@ -1,0 +1,44 @@
+* held_asm: the signal path of skylark-trio in a held state, for .ac and .noise benches
+* (bench-level assembly, not a block). Every analog block is on transistors, but:
+*  - the 5 V switch controls are the ports pho_h..nul_c_hb, driven by the bench at 0 or
+*    VDD (the level shifters are left out: they hold DC levels in a held state);
+*  - the working stages' integrators are DC sources at their held values (the port
+*    azh_p/azh_n pairs): in the chip they hold charge with no DC point (design review F9);
+*  - the auto-zero stage sits in SHT (outputs shorted, off the summing nodes) with its aux
+*    gates and cmc at DC too: its own loops are the loops bench's second part.
+* FB (divider tap) and FBS (feedback sense) are separate, so a bench can break the main
+* loop; cmx_o (ppp_cmfb's output) and cmx (the core's input) likewise for the CMFB loop.
+.subckt held_asm VDD VSS IBIAS INP INN FB FBS REF OUT cmx_o cmx
++ azp_a azn_a azp_b azn_b azp_c azn_c cmi_a cmi_b cmi_c
++ pho_h pho_hb phd_h phd_hb
++ in_a_h in_a_hb fbk_a_h fbk_a_hb azi_a_h azi_a_hb azf_a_h azf_a_hb amp_a_h amp_a_hb sht_a_h sht_a_hb nul_a_h nul_a_hb
++ in_b_h in_b_hb fbk_b_h fbk_b_hb azi_b_h azi_b_hb azf_b_h azf_b_hb amp_b_h amp_b_hb sht_b_h sht_b_hb nul_b_h nul_b_hb
++ in_c_h in_c_hb fbk_c_h fbk_c_hb azi_c_h azi_c_hb azf_c_h azf_c_hb amp_c_h amp_c_hb sht_c_h sht_c_hb nul_c_h nul_c_hb
+XCORE VDD VSS INP INN FBS REF X1 X2 cmx tail_a op_a on_a ip_a in_a cmi_a azp_a azn_a ibn_ga
++ ibp_ga tail_b op_b on_b ip_b in_b cmi_b azp_b azn_b ibn_gb ibp_gb tail_c op_c on_c ip_c
++ in_c cmi_c azp_c azn_c ibn_gc ibp_gc in_a_h in_a_hb fbk_a_h fbk_a_hb azi_a_h azi_a_hb
++ azf_a_h azf_a_hb amp_a_h amp_a_hb sht_a_h sht_a_hb nul_a_h nul_a_hb in_b_h in_b_hb
++ fbk_b_h fbk_b_hb azi_b_h azi_b_hb azf_b_h azf_b_hb amp_b_h amp_b_hb sht_b_h sht_b_hb
++ nul_b_h nul_b_hb in_c_h in_c_hb fbk_c_h fbk_c_hb azi_c_h azi_c_hb azf_c_h azf_c_hb
++ amp_c_h amp_c_hb sht_c_h sht_c_hb nul_c_h nul_c_hb
++ ppp_core
+XCMFB VDD VSS X1 X2 vcmx cmx_o ibn_cm ibp_cm ppp_cmfb
+XOUT VDD VSS X1 X2 OUT pho_h pho_hb phd_h phd_hb ibn_out ibp_out ppp_out
+XDIV OUT FB REF VSS ppp_div
+XBIAS VDD VSS IBIAS tail_a tail_b tail_c ibn_ga ibn_gb ibn_gc ibn_ia ibn_ib ibn_ic ibn_cm ibn_out
++ ibp_ga ibp_gb ibp_gc ibp_ia ibp_ib ibp_ic ibp_cm ibp_out vcmx vcmaz ppp_bias
+* bench stand-ins: the integrator lines end in 1 TOhm, and the left-out integrators'
+* bias lines in resistors that carry their 2.5 uA at about a diode's voltage
+Rnc_ia ip_a VSS 1e12
+Rnc_na in_a VSS 1e12
+Rnc_ib ip_b VSS 1e12
+Rnc_nb in_b VSS 1e12
+Rnc_ic ip_c VSS 1e12
+Rnc_nc in_c VSS 1e12
+Rdn_ia ibn_ia VSS 400k
+Rdn_ib ibn_ib VSS 400k
+Rdn_ic ibn_ic VSS 400k
+Rdp_ia VDD ibp_ia 400k
+Rdp_ib VDD ibp_ib 400k
+Rdp_ic VDD ibp_ic 400k
+.ends held_asm

@@ -1,0 +1,443 @@
+* loops: the phase margin of every internal feedback loop, one pm_deg line each, by .ac on
+* the smallest assembly whose operating point the circuit itself defines (loop broken by a
+* 1e9 H inductor for DC and a 1 F capacitor for the AC test signal: T = -V(return)/V(drive)).
+*  - the summing-node CMFB (ppp_cmfb -> cmc of the two working stages -> X1/X2 common mode),
+*    in held state 1 with PHO closed, and in the dead band: PHO open with PHD closed (as
+*    from h1 to h4 of a boundary; with both open X1-X2 has no DC point) (design review F1);
+*  - ppp_out's own loop while PHO is open (OUT held on the Miller node), from its input;
+*  - the auto-zero loop, the auto-zero-state CM loop (SHT, NUL, open) and the integrator's
+*    output-CM loop: see the second part of the deck.
+* The assemblies are benches/lib/held_asm.spice (bench-level: held integrators of the
+* working stages as DC sources at 0.8 V, switch controls as DC levels).
+.include spice/ppp_core.spice
+.include benches/lib/held_asm.spice
+Vvdd VDD 0 {vdd}
+Vref REF 0 1.0
+Vazh azh 0 0.8
+Vcmia cmia 0 {vdd-1.2}
+Vcmib cmib 0 {vdd-1.2}
+Vcmic cmic 0 {vdd-1.2}
+
+* --- c1: held state 1, PHO closed, CMFB loop broken at cmx
+Iibc1 c1ibias 0 -5u
+Bspc1 c1inp 0 v = 1.02
+Bsnc1 c1inn 0 v = 0.98
+Xc1 VDD 0 c1ibias c1inp c1inn c1fb c1fb REF c1out c1cmxo c1cmx
++ azh azh azh azh azh azh cmia cmib cmic
++ c1pho_h c1pho_hb c1phd_h c1phd_hb
++ c1in_a_h c1in_a_hb c1fbk_a_h c1fbk_a_hb c1azi_a_h c1azi_a_hb c1azf_a_h c1azf_a_hb c1amp_a_h c1amp_a_hb c1sht_a_h c1sht_a_hb c1nul_a_h c1nul_a_hb c1in_b_h c1in_b_hb c1fbk_b_h c1fbk_b_hb c1azi_b_h c1azi_b_hb c1azf_b_h c1azf_b_hb c1amp_b_h c1amp_b_hb c1sht_b_h c1sht_b_hb c1nul_b_h c1nul_b_hb c1in_c_h c1in_c_hb c1fbk_c_h c1fbk_c_hb c1azi_c_h c1azi_c_hb c1azf_c_h c1azf_c_hb c1amp_c_h c1amp_c_hb c1sht_c_h c1sht_c_hb c1nul_c_h c1nul_c_hb
++ held_asm
+Cc1L c1out 0 10p
+Lc1brk c1cmxo c1cmx 1e9
+Cc1inj c1inj c1cmx 1
+Vc1ac c1inj 0 dc 0 ac 1
+Vc1in_a_h c1in_a_h 0 {vdd}
+Vc1in_a_hb c1in_a_hb 0 0
+Vc1fbk_a_h c1fbk_a_h 0 0
+Vc1fbk_a_hb c1fbk_a_hb 0 {vdd}
+Vc1azi_a_h c1azi_a_h 0 0
+Vc1azi_a_hb c1azi_a_hb 0 {vdd}
+Vc1azf_a_h c1azf_a_h 0 0
+Vc1azf_a_hb c1azf_a_hb 0 {vdd}
+Vc1amp_a_h c1amp_a_h 0 {vdd}
+Vc1amp_a_hb c1amp_a_hb 0 0
+Vc1sht_a_h c1sht_a_h 0 0
+Vc1sht_a_hb c1sht_a_hb 0 {vdd}
+Vc1nul_a_h c1nul_a_h 0 0
+Vc1nul_a_hb c1nul_a_hb 0 {vdd}
+Vc1in_b_h c1in_b_h 0 0
+Vc1in_b_hb c1in_b_hb 0 {vdd}
+Vc1fbk_b_h c1fbk_b_h 0 {vdd}
+Vc1fbk_b_hb c1fbk_b_hb 0 0
+Vc1azi_b_h c1azi_b_h 0 0
+Vc1azi_b_hb c1azi_b_hb 0 {vdd}
+Vc1azf_b_h c1azf_b_h 0 0
+Vc1azf_b_hb c1azf_b_hb 0 {vdd}
+Vc1amp_b_h c1amp_b_h 0 {vdd}
+Vc1amp_b_hb c1amp_b_hb 0 0
+Vc1sht_b_h c1sht_b_h 0 0
+Vc1sht_b_hb c1sht_b_hb 0 {vdd}
+Vc1nul_b_h c1nul_b_h 0 0
+Vc1nul_b_hb c1nul_b_hb 0 {vdd}
+Vc1in_c_h c1in_c_h 0 0
+Vc1in_c_hb c1in_c_hb 0 {vdd}
+Vc1fbk_c_h c1fbk_c_h 0 0
+Vc1fbk_c_hb c1fbk_c_hb 0 {vdd}
+Vc1azi_c_h c1azi_c_h 0 0
+Vc1azi_c_hb c1azi_c_hb 0 {vdd}
+Vc1azf_c_h c1azf_c_h 0 {vdd}
+Vc1azf_c_hb c1azf_c_hb 0 0
+Vc1amp_c_h c1amp_c_h 0 0
+Vc1amp_c_hb c1amp_c_hb 0 {vdd}
+Vc1sht_c_h c1sht_c_h 0 {vdd}
+Vc1sht_c_hb c1sht_c_hb 0 0
+Vc1nul_c_h c1nul_c_h 0 0
+Vc1nul_c_hb c1nul_c_hb 0 {vdd}
+Vc1pho_h c1pho_h 0 {vdd}
+Vc1pho_hb c1pho_hb 0 0
+Vc1phd_h c1phd_h 0 0
+Vc1phd_hb c1phd_hb 0 {vdd}
+* --- c2: held state 1, PHO open and PHD closed (the dead band), CMFB loop broken at cmx
+Iibc2 c2ibias 0 -5u
+Bspc2 c2inp 0 v = 1.02
+Bsnc2 c2inn 0 v = 0.98
+Xc2 VDD 0 c2ibias c2inp c2inn c2fb c2fb REF c2out c2cmxo c2cmx
++ azh azh azh azh azh azh cmia cmib cmic
++ c2pho_h c2pho_hb c2phd_h c2phd_hb
++ c2in_a_h c2in_a_hb c2fbk_a_h c2fbk_a_hb c2azi_a_h c2azi_a_hb c2azf_a_h c2azf_a_hb c2amp_a_h c2amp_a_hb c2sht_a_h c2sht_a_hb c2nul_a_h c2nul_a_hb c2in_b_h c2in_b_hb c2fbk_b_h c2fbk_b_hb c2azi_b_h c2azi_b_hb c2azf_b_h c2azf_b_hb c2amp_b_h c2amp_b_hb c2sht_b_h c2sht_b_hb c2nul_b_h c2nul_b_hb c2in_c_h c2in_c_hb c2fbk_c_h c2fbk_c_hb c2azi_c_h c2azi_c_hb c2azf_c_h c2azf_c_hb c2amp_c_h c2amp_c_hb c2sht_c_h c2sht_c_hb c2nul_c_h c2nul_c_hb
++ held_asm
+Cc2L c2out 0 10p
+Lc2brk c2cmxo c2cmx 1e9
+Cc2inj c2inj c2cmx 1
+Vc2ac c2inj 0 dc 0 ac 1
+Vc2in_a_h c2in_a_h 0 {vdd}
+Vc2in_a_hb c2in_a_hb 0 0
+Vc2fbk_a_h c2fbk_a_h 0 0
+Vc2fbk_a_hb c2fbk_a_hb 0 {vdd}
+Vc2azi_a_h c2azi_a_h 0 0
+Vc2azi_a_hb c2azi_a_hb 0 {vdd}
+Vc2azf_a_h c2azf_a_h 0 0
+Vc2azf_a_hb c2azf_a_hb 0 {vdd}
+Vc2amp_a_h c2amp_a_h 0 {vdd}
+Vc2amp_a_hb c2amp_a_hb 0 0
+Vc2sht_a_h c2sht_a_h 0 0
+Vc2sht_a_hb c2sht_a_hb 0 {vdd}
+Vc2nul_a_h c2nul_a_h 0 0
+Vc2nul_a_hb c2nul_a_hb 0 {vdd}
+Vc2in_b_h c2in_b_h 0 0
+Vc2in_b_hb c2in_b_hb 0 {vdd}
+Vc2fbk_b_h c2fbk_b_h 0 {vdd}
+Vc2fbk_b_hb c2fbk_b_hb 0 0
+Vc2azi_b_h c2azi_b_h 0 0
+Vc2azi_b_hb c2azi_b_hb 0 {vdd}
+Vc2azf_b_h c2azf_b_h 0 0
+Vc2azf_b_hb c2azf_b_hb 0 {vdd}
+Vc2amp_b_h c2amp_b_h 0 {vdd}
+Vc2amp_b_hb c2amp_b_hb 0 0
+Vc2sht_b_h c2sht_b_h 0 0
+Vc2sht_b_hb c2sht_b_hb 0 {vdd}
+Vc2nul_b_h c2nul_b_h 0 0
+Vc2nul_b_hb c2nul_b_hb 0 {vdd}
+Vc2in_c_h c2in_c_h 0 0
+Vc2in_c_hb c2in_c_hb 0 {vdd}
+Vc2fbk_c_h c2fbk_c_h 0 0
+Vc2fbk_c_hb c2fbk_c_hb 0 {vdd}
+Vc2azi_c_h c2azi_c_h 0 0
+Vc2azi_c_hb c2azi_c_hb 0 {vdd}
+Vc2azf_c_h c2azf_c_h 0 {vdd}
+Vc2azf_c_hb c2azf_c_hb 0 0
+Vc2amp_c_h c2amp_c_h 0 0
+Vc2amp_c_hb c2amp_c_hb 0 {vdd}
+Vc2sht_c_h c2sht_c_h 0 {vdd}
+Vc2sht_c_hb c2sht_c_hb 0 0
+Vc2nul_c_h c2nul_c_h 0 0
+Vc2nul_c_hb c2nul_c_hb 0 {vdd}
+Vc2pho_h c2pho_h 0 0
+Vc2pho_hb c2pho_hb 0 {vdd}
+Vc2phd_h c2phd_h 0 {vdd}
+Vc2phd_hb c2phd_hb 0 0
+
+* --- ppp_out alone, PHO open: its own loop from its input (the Miller node) round the
+* nested Miller capacitors, broken at xn (DC: 1e12 H).
+Vo_xp o_xp 0 dc 1.5 ac 1
+Vo_sh o_xnl o_out 0.1
+Lo_xn o_xnl o_xn 1e12
+XoDIV o_out o_fb REF 0 ppp_div
+XoOUT VDD 0 o_xp o_xn o_out VDD 0 0 VDD o_ibn o_ibp ppp_out
+CoL o_out 0 10p
+Iobn 0 o_ibn 2.5u
+Iobp o_ibp 0 2.5u
+
+* ======== second part: one stage's auto-zero loops (ppp_gm + ppp_sw + ppp_int) ========
+* az_loops: loop figures of one stage's auto-zero (ppp_gm + ppp_sw + ppp_int), by .ac.
+*   pm_az_deg, ugf_az_khz : the AZ loop (stage + integrator, NUL closed), broken at the aux
+*                           pair's gates: Lbp/Lbn (1 GH) close it at DC, Cip/Cin (1 F)
+*                           inject a differential voltage; T = -v(azp-azn)/v(azpg-azng).
+*   pm_azcm_sht_deg, pm_azcm_nul_deg, pm_azcm_open_deg : the stage-CM loop (op/on CM ->
+*                           ppp_int's CM sense -> cmi -> cmc -> loads -> op/on) with SHT
+*                           closed, with NUL closed, and with both open (after NUL opens,
+*                           before AMP closes).
+*   pm_intcm_deg          : the integrator's output-CM loop (azp/azn CM -> PMOS DD pairs ->
+*                           node cmfb inside ppp_int -> output sinks -> azp/azn), in NUL.
+* CM loops by two injections at one node of the loop that only gates load downstream
+* (Middlebrook's double injection reduced to a unilateral break): run A injects a CM current
+* into the sensed node (op/on, or azp/azn) and gives H1 = v(node N)/v_cm; run B injects a
+* current into N (cmi, or cmfb inside ppp_int, reached as xi.cmfb) and gives H2 = v_cm/v(N).
+* The loop gain is T = -H1 H2, exact for a break at gates, and every other loop stays closed
+* (except the AZ loop, whose break at the aux gates is AC-grounded by Cip/Cin: it is
+* differential and does not couple to the CM loops in a symmetric circuit).
+* DC point: the bench's 1 GH inductors Lnp/Lnn from op/on to ip/in keep the NUL operating
+* point in every state (the AZ loop defines it, F9), while at AC they are open, so the
+* switches alone set the state; in the open state Lsh (1 GH) across op/on holds the outputs'
+* difference at DC only (nothing defines it in the chip but the charge left by SHT). In SHT
+* and open the aux gates are held at their NUL values through Lhp/Lhn (DC only) and the
+* integrator, whose inputs then see no difference, may sit anywhere: it takes no part in
+* the stage-CM loop in those states.
+* Wire loads as in ppp_core: 8 fF on op/on and cmc.
+* Bench stand-ins (bench only): ideal VDD, 12 uA tail, 2.5 uA ibn/ibp sources, vcmx 1.5 V,
+* vcmaz 0.8 V, REF 1.0 V, the loop-breaking L/C, switch controls as DC levels (gate side AZF).
+* switch controls: AZF closed on the gate side; output side set per state below
+* DC-only paths (see above)
+* AZ loop break at the aux gates, with a DC hold used in SHT and open
+* current injections (AC only)
+* ================= NUL =================
+* --- AZ loop ---
+* --- stage CM loop in NUL: run A (CM current into op/on), run B (current into cmi) ---
+* --- integrator output CM loop (NUL): run A into azp/azn, run B into cmfb ---
+* ================= SHT and open: aux gates held at their NUL values =================
+*   pm_az_deg, ugf_az_khz : the AZ loop (stage + integrator, NUL closed), broken at the aux
+*                           pair's gates: Lbp/Lbn (1 GH) close it at DC, Cip/Cin (1 F)
+*                           inject a differential voltage; T = -v(azp-azn)/v(azpg-azng).
+*   pm_azcm_sht_deg, pm_azcm_nul_deg, pm_azcm_open_deg : the stage-CM loop (op/on CM ->
+*                           ppp_int's CM sense -> cmi -> cmc -> loads -> op/on) with SHT
+*                           closed, with NUL closed, and with both open (after NUL opens,
+*                           before AMP closes).
+*   pm_intcm_deg          : the integrator's output-CM loop (azp/azn CM -> PMOS DD pairs ->
+*                           node cmfb inside ppp_int -> output sinks -> azp/azn), in NUL.
+* CM loops by two injections at one node of the loop that only gates load downstream
+* (Middlebrook's double injection reduced to a unilateral break): run A injects a CM current
+* into the sensed node (op/on, or azp/azn) and gives H1 = v(node N)/v_cm; run B injects a
+* current into N (cmi, or cmfb inside ppp_int, reached as xi.cmfb) and gives H2 = v_cm/v(N).
+* The loop gain is T = -H1 H2, exact for a break at gates, and every other loop stays closed
+* (except the AZ loop, whose break at the aux gates is AC-grounded by Cip/Cin: it is
+* differential and does not couple to the CM loops in a symmetric circuit).
+* DC point: the bench's 1 GH inductors Lnp/Lnn from op/on to ip/in keep the NUL operating
+* point in every state (the AZ loop defines it, F9), while at AC they are open, so the
+* switches alone set the state; in the open state Lsh (1 GH) across op/on holds the outputs'
+* difference at DC only (nothing defines it in the chip but the charge left by SHT). In SHT
+* and open the aux gates are held at their NUL values through Lhp/Lhn (DC only) and the
+* integrator, whose inputs then see no difference, may sit anywhere: it takes no part in
+* the stage-CM loop in those states.
+* Wire loads as in ppp_core: 8 fF on op/on and cmc.
+* Bench stand-ins (bench only): ideal VDD, 12 uA tail, 2.5 uA ibn/ibp sources, vcmx 1.5 V,
+* vcmaz 0.8 V, REF 1.0 V, the loop-breaking L/C, switch controls as DC levels (gate side AZF).
+.param vcmx=1.5 vcmaz=0.8 vref=1.0
+Vbs vbs 0 {vdd}
+Itail vbs tail 12u
+Iibng vbs ibng 2.5u
+Iibpg ibpg 0 2.5u
+Iibni vbs ibni 2.5u
+Iibpi ibpi 0 2.5u
+Vcx vcmx 0 {vcmx}
+Vcz vcmaz 0 {vcmaz}
+Vfb fb 0 {vref}
+Vinp inp 0 0
+Vinn inn 0 0
+Vxp xp 0 {vcmx}
+Vxn xn 0 {vcmx}
+Vcmxs cmx 0 {vdd-1.25}
+* switch controls: AZF closed on the gate side; output side set per state below
+Von1 on_h 0 {vdd}
+Voff1 off_h 0 0
+Vsh sht_h 0 0
+Vshb sht_hb 0 {vdd}
+Vnl nul_h 0 {vdd}
+Vnlb nul_hb 0 0
+XS vdd 0 inp inn fb ref gp gn op on xp xn ip in cmc cmx cmi
++ off_h on_h off_h on_h off_h on_h on_h off_h off_h on_h sht_h sht_hb nul_h nul_hb ppp_sw
+XG vdd 0 gp gn tail op on cmc azpg azng ibng ibpg ppp_gm
+XI vdd 0 ip in azp azn op on cmi vcmx vcmaz ibni ibpi ppp_int
+Cw_op op 0 8f
+Cw_on on 0 8f
+Cw_cmc cmc 0 8f
+* DC-only paths (see above)
+Lnp op ip 1e9
+Lnn on in 1e9
+Lsh op sh 1e9
+Rsh sh on 1e15
+* AZ loop break at the aux gates, with a DC hold used in SHT and open
+Lbp azp bp 1e9
+Rbp bp azpg 1m
+Lbn azn bn 1e9
+Rbn bn azng 1m
+Cip azpg injp 1
+Cin azng injn 1
+Vinjp injp 0 dc 0 ac 0
+Vinjn injn 0 dc 0 ac 0 180
+Vhp hp 0 {vcmaz}
+Vhn hn 0 {vcmaz}
+Lhp hp hp2 1e9
+Rhp hp2 azpg 1e15
+Lhn hn hn2 1e9
+Rhn hn2 azng 1e15
+* current injections (AC only)
+Iop 0 op dc 0 ac 0
+Ion 0 on dc 0 ac 0
+Icmi 0 cmi dc 0 ac 0
+Iazp 0 azp dc 0 ac 0
+Iazn 0 azn dc 0 ac 0
+Icmf 0 xi.cmfb dc 0 ac 0
+.nodeset v(xg.fp)=0.25 v(xg.fn)=0.25 v(xg.gbp)=1.1 v(xg.gbn)=1.1 v(op)=1.5 v(on)=1.5 v(azp)=0.8 v(azn)=0.8 v(cmc)={vdd-1.25} v(cmi)={vdd-1.25}
+.nodeset v(ip)=1.5 v(in)=1.5 v(xi.dyc)={vdd-0.3} v(xi.cmfb)=0.8 v(xi.ex)=0.9 v(xi.fa)={vdd-0.4} v(xi.fb)={vdd-0.4}
+.nodeset v(xi.pbi)={vdd-1.1} v(ibpi)={vdd-1.5} v(xg.pb)={vdd-1.05} v(ibpg)={vdd-1.65} v(xg.lp)={vdd-0.4} v(xg.ln)={vdd-0.4} v(tail)=1.9
+.options reltol=1e-6 abstol=1e-14
+.control
+set noaskquit
+op
+ac dec 40 10 1g
+* CMFB, PHO closed
+let t1 = -v(c1cmxo)/v(c1cmx)
+let t1db = db(t1)
+let t1ph = 180/pi*cph(t1)
+meas ac u1 when t1db=0 fall=1
+meas ac p1 find t1ph when t1db=0 fall=1
+let pm1 = 180 + p1
+* CMFB, PHO open
+let t2 = -v(c2cmxo)/v(c2cmx)
+let t2db = db(t2)
+let t2ph = 180/pi*cph(t2)
+meas ac u2 when t2db=0 fall=1
+meas ac p2 find t2ph when t2db=0 fall=1
+let pm2 = 180 + p2
+* ppp_out's own loop
+let t3 = v(xoout.mn)/(v(xoout.mp)-v(xoout.mn))
+let t3db = db(t3)
+let t3ph = 180/pi*cph(t3)
+meas ac u3 when t3db=0 fall=1
+meas ac p3 find t3ph when t3db=0 fall=1
+let pm3 = 180 + p3
+echo "pm_deg = $&pm1"
+echo "pm_deg = $&pm2"
+echo "pm_deg = $&pm3"
+echo "pm_cmfb_closed_deg = $&pm1"
+echo "pm_cmfb_open_deg = $&pm2"
+echo "pm_out_deg = $&pm3"
+let u1k = u1/1e3
+let u2k = u2/1e3
+let u3k = u3/1e3
+echo "ugf_cmfb_closed_khz = $&u1k"
+echo "ugf_cmfb_open_khz = $&u2k"
+echo "ugf_out_khz = $&u3k"
+* ---- second part
+set noaskquit
+* ================= NUL =================
+op
+let cm_stage = (v(op)+v(on))/2
+let cm_int = (v(azp)+v(azn))/2
+let vcmi = v(cmi)
+echo "azl_stage_cm_nul = $&cm_stage"
+echo "azl_int_cm_nul = $&cm_int"
+echo "azl_cmi_nul = $&vcmi"
+let vazp = v(azp)
+let vazn = v(azn)
+set vazpv = "$&vazp"
+set vaznv = "$&vazn"
+let vddv = v(vdd)
+set vddq = "$&vddv"
+* --- AZ loop ---
+alter @Vinjp[acmag] = 0.5
+alter @Vinjn[acmag] = 0.5
+ac dec 20 1 1g
+let t = -(v(azp)-v(azn))/(v(azpg)-v(azng))
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac ugf when tdb=0
+meas ac phu find tph at=ugf
+let ugf_az_khz = ugf/1e3
+let pm_az_deg = 180 + phu
+echo "ugf_az_khz = $&ugf_az_khz"
+echo "pm_az_deg = $&pm_az_deg"
+echo "pm_deg = $&pm_az_deg"
+alter @Vinjp[acmag] = 0
+alter @Vinjn[acmag] = 0
+* --- stage CM loop in NUL: run A (CM current into op/on), run B (current into cmi) ---
+alter @Iop[acmag] = 1
+alter @Ion[acmag] = 1
+ac dec 20 1 1g
+let h1 = v(cmi)/((v(op)+v(on))/2)
+set pa = $curplot
+alter @Iop[acmag] = 0
+alter @Ion[acmag] = 0
+alter @Icmi[acmag] = 1
+ac dec 20 1 1g
+let h2 = ((v(op)+v(on))/2)/v(cmi)
+let t = -{$pa}.h1*h2
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac ugf when tdb=0
+meas ac phu find tph at=ugf
+let ugf_azcm_nul_khz = ugf/1e3
+let pm_azcm_nul_deg = 180 + phu
+let t0 = tdb[0]
+echo "ugf_azcm_nul_khz = $&ugf_azcm_nul_khz"
+echo "pm_azcm_nul_deg = $&pm_azcm_nul_deg"
+echo "pm_deg = $&pm_azcm_nul_deg"
+echo "t0_azcm_nul_db = $&t0"
+alter @Icmi[acmag] = 0
+* --- integrator output CM loop (NUL): run A into azp/azn, run B into cmfb ---
+alter @Iazp[acmag] = 1
+alter @Iazn[acmag] = 1
+ac dec 20 1 1g
+let h1 = v(xi.cmfb)/((v(azp)+v(azn))/2)
+set pa = $curplot
+alter @Iazp[acmag] = 0
+alter @Iazn[acmag] = 0
+alter @Icmf[acmag] = 1
+ac dec 20 1 1g
+let h2 = ((v(azp)+v(azn))/2)/v(xi.cmfb)
+let t = -{$pa}.h1*h2
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac ugf when tdb=0
+meas ac phu find tph at=ugf
+let ugf_intcm_khz = ugf/1e3
+let pm_intcm_deg = 180 + phu
+echo "ugf_intcm_khz = $&ugf_intcm_khz"
+echo "pm_intcm_deg = $&pm_intcm_deg"
+echo "pm_deg = $&pm_intcm_deg"
+alter @Icmf[acmag] = 0
+* ================= SHT and open: aux gates held at their NUL values =================
+alter @Vhp[dc] = $vazpv
+alter @Vhn[dc] = $vaznv
+alter Rbp 1e15
+alter Rbn 1e15
+alter Rhp 1m
+alter Rhn 1m
+foreach k 1 2
+  set st = sht
+  set nmu = ugf_azcm_sht_khz
+  set nmp = pm_azcm_sht_deg
+  if $k = 2
+    set st = open
+    set nmu = ugf_azcm_open_khz
+    set nmp = pm_azcm_open_deg
+  end
+  if $k = 1
+    alter @Vsh[dc] = $vddq
+    alter @Vshb[dc] = 0
+  else
+    alter @Vsh[dc] = 0
+    alter @Vshb[dc] = $vddq
+    alter Rsh 1m
+  end
+  alter @Vnl[dc] = 0
+  alter @Vnlb[dc] = $vddq
+  op
+  let cm_stage = (v(op)+v(on))/2
+  let vcmi = v(cmi)
+  echo "azl_stage_cm_$st = $&cm_stage"
+  echo "azl_cmi_$st = $&vcmi"
+  alter @Iop[acmag] = 1
+  alter @Ion[acmag] = 1
+  ac dec 20 1 1g
+  let h1 = v(cmi)/((v(op)+v(on))/2)
+  set pa = $curplot
+  alter @Iop[acmag] = 0
+  alter @Ion[acmag] = 0
+  alter @Icmi[acmag] = 1
+  ac dec 20 1 1g
+  let h2 = ((v(op)+v(on))/2)/v(cmi)
+  let t = -{$pa}.h1*h2
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac ugf when tdb=0
+  meas ac phu find tph at=ugf
+  let ugf_k = ugf/1e3
+  let pm_d = 180 + phu
+  echo "$nmu = $&ugf_k"
+  echo "$nmp = $&pm_d"
+  echo "pm_deg = $&pm_d"
+  alter @Icmi[acmag] = 0
+end
+.endc
+.end

@@ -1,0 +1,41 @@
+* startup: VDD and DVDD ramp from 0 (10 us) with the sequence running (reset released at
+* 12 us, after DVDD is up), input +40 mV at CM 1.0 V. settle_us: from the start of the
+* ramp until OUT-REF stays within 1% of its final value, the average over the last DEM
+* cycle of the run (280 to 400 us).
+* Bench: ideal supplies (ramped), REF and 5 uA IBIAS; inputs through 1 kOhm a side; logic
+* through 1 kOhm with 20 ns edges; OUT loaded with 10 pF.
+.include spice/ppp_core.spice
+.include spice/ppp_analog.spice
+.include spice/skylark_trio.spice
+
+Vvdd VDD 0 pwl(0 0 10u {vdd})
+Vdvdd DVDD 0 pwl(0 0 10u {dvdd})
+Iib VDD IBIAS 5u
+Vref REF 0 pwl(0 0 10u 1.0)
+Vsp sp 0 pwl(0 0 10u 1.02)
+Vsn sn 0 pwl(0 0 10u 0.98)
+Rsp sp INP 1k
+Rsn sn INN 1k
+Vclk clk0 0 pulse(0 {dvdd} 0 20n 20n 292.5n 625n)
+Rclk clk0 CLK 1k
+Vrst rst0 0 pwl(0 0 12u 0 12.02u {dvdd})
+Rrst rst0 RST_N 1k
+Vtest TEST 0 0
+Vts2 TS2 0 0
+Vts1 TS1 0 0
+Vts0 TS0 0 0
+XDUT VDD 0 DVDD IBIAS INP INN FB REF OUT CLK RST_N TEST TS2 TS1 TS0 SYNC skylark_trio
+Cload OUT 0 10p
+
+.save v(OUT) v(REF)
+.control
+tran 20n 400u 0 100n
+let vo = v(OUT) - v(REF)
+meas tran vfin avg vo from=280u to=400u
+let err = abs(vo - vfin) - 0.01*abs(vfin)
+meas tran tlast when err=0 cross=LAST
+let ts = tlast*1e6
+echo "final_v = $&vfin"
+echo "settle_us = $&ts"
+.endc
+.end

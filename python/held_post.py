@@ -1,0 +1,73 @@
+"""Post script of the held bench: settling, phase margin and bandwidth of a held state.
+
+Reads held_wave.txt (time, OUT-REF, FB, FBS, input) that benches/held.sp writes in
+$SIGNOFF_DIR and prints settle_us, pm_deg (the lower of the margins at +40 mV and at
+0 mV: both are printed as pm40_deg and pm0_deg too), ugf_khz and bw_khz. The event times
+are the deck's (a change there must be made here too). Exits non-zero on missing data or
+an undecided measurement.
+"""
+import os
+import sys
+
+import numpy as np
+
+from ppp_meas import MeasureError, bandwidth_3db, loop_gain_pm, settle_time
+
+T_ENTER = 125e-6
+T_INJ = 235e-6
+T_BW = 295e-6
+T_ZERO = 355e-6
+T_INJ2 = 435e-6
+T_END = 495e-6
+BAND = 80e-6          # 0.01% of the 0.8 V output step
+WIN = 58e-6           # analysis window after each step
+
+
+def load(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    try:
+        data = np.loadtxt(path, skiprows=1)
+    except ValueError as exc:
+        raise MeasureError(f"unreadable waveform file: {exc}") from exc
+    if data.ndim != 2 or data.shape[1] != 5 or data.shape[0] < 100:
+        raise MeasureError("waveform file must have 5 columns and 100 rows or more")
+    # ngspice repeats a time point at breakpoints: keep the last value of each
+    t = data[:, 0]
+    keep = np.concatenate((np.diff(t) > 0, [True]))
+    return data[keep].T
+
+
+def measure(t, vo, fb, fbs, vin):
+    if t[-1] < T_END - 1e-6:
+        raise MeasureError(f"run ends at {t[-1]*1e6:.1f} us, before {T_END*1e6:.0f} us")
+    sel = (t > T_INJ - 6e-6) & (t < T_INJ - 1e-6)
+    final = float(np.mean(vo[sel]))
+    settle = settle_time(t[t < T_INJ - 1e-6], vo[t < T_INJ - 1e-6], T_ENTER, final, BAND)
+    pm40, fu40 = loop_gain_pm(t, fbs, fb, T_INJ - 1e-6, T_INJ + WIN)
+    pm0, fu0 = loop_gain_pm(t, fbs, fb, T_INJ2 - 1e-6, T_INJ2 + WIN)
+    bw = bandwidth_3db(t, vin, vo, T_BW - 1e-6, T_BW + WIN)
+    return {
+        "settle_us": settle * 1e6,
+        "pm40_deg": pm40,
+        "pm0_deg": pm0,
+        "pm_deg": min(pm40, pm0),
+        "ugf_khz": max(fu40, fu0) / 1e3,
+        "bw_khz": bw / 1e3,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        res = measure(*load(os.path.join(folder, "held_wave.txt")))
+    except MeasureError as exc:
+        print(f"held_post: {exc}", file=sys.stderr)
+        return 1
+    for k, v in res.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,193 @@
+"""Measurement helpers of skylark-trio's benches (product code, tested in tests/).
+
+Each function takes plain numbers or arrays and raises MeasureError on input it can't
+judge: a missing or garbled figure, a non-finite sample, a window with no data. Nothing
+here returns a default in place of a measurement.
+"""
+import math
+import os
+import re
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """The measurement can't be made from what was given."""
+
+
+_FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def read_figures(text, names):
+    """Return {name: float} for each name in `names`, from "name = number" lines.
+
+    A name that is missing, printed twice with different values, or whose value does not
+    parse as a finite float raises MeasureError.
+    """
+    found = {}
+    for line in text.splitlines():
+        m = _FIG.match(line)
+        if not m or m.group(1) not in names:
+            continue
+        name, raw = m.group(1), m.group(2)
+        try:
+            value = float(raw)
+        except ValueError as exc:
+            raise MeasureError(f"{name}: '{raw}' is not a number") from exc
+        if not math.isfinite(value):
+            raise MeasureError(f"{name}: {raw} is not finite")
+        if name in found and found[name] != value:
+            raise MeasureError(f"{name}: printed twice, {found[name]} and {value}")
+        found[name] = value
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise MeasureError("missing figures: " + ", ".join(missing))
+    return found
+
+
+def run_log(env=os.environ):
+    """The text of the run's log in $SIGNOFF_DIR (where signoff's post scripts start)."""
+    folder = env.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    path = os.path.join(folder, "run.log")
+    if not os.path.isfile(path):
+        raise MeasureError(f"no run log at {path}")
+    with open(path, encoding="utf-8", errors="replace") as fh:
+        return fh.read()
+
+
+def dem_line(fb_pos, fb_neg, out_pos, out_neg, vin):
+    """Offset and gain of the DEM-cycle averages at +vin and -vin (design review F3).
+
+    fb_* and out_* are the cycle averages of FB-REF and OUT-REF (V) with the input at
+    +vin and -vin. The line through the two points gives:
+      offset_uv     intercept of OUT-REF over the gain, input-referred, in uV;
+      offset_fb_uv  intercept of FB-REF (already input-referred), in uV;
+      gain_err_pct  FB slope less one, in %;
+      gain_vv       OUT slope, in V/V.
+    """
+    vals = (fb_pos, fb_neg, out_pos, out_neg, vin)
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in vals):
+        raise MeasureError("dem_line needs five finite numbers")
+    if vin <= 0:
+        raise MeasureError("vin must be positive")
+    fb_slope = (fb_pos - fb_neg) / (2.0 * vin)
+    gain_vv = (out_pos - out_neg) / (2.0 * vin)
+    if gain_vv == 0:
+        raise MeasureError("no gain: the two OUT averages are equal")
+    return {
+        "offset_uv": (out_pos + out_neg) / 2.0 / gain_vv * 1e6,
+        "offset_fb_uv": (fb_pos + fb_neg) / 2.0 * 1e6,
+        "gain_err_pct": (fb_slope - 1.0) * 100.0,
+        "gain_vv": gain_vv,
+    }
+
+
+def _clean(t, y):
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape or t.size < 4:
+        raise MeasureError("time and value must be equal 1-D arrays of 4 or more samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise MeasureError("non-finite sample")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not increase")
+    return t, y
+
+
+def settle_time(t, y, t0, final, band):
+    """Time from t0 until y last leaves final +/- band (0 if it never leaves after t0).
+
+    Raises MeasureError if y is still outside the band at its last sample (not settled)
+    or if there is no sample after t0.
+    """
+    t, y = _clean(t, y)
+    if band <= 0:
+        raise MeasureError("band must be positive")
+    sel = t >= t0
+    if not np.any(sel):
+        raise MeasureError("no sample after t0")
+    ts, ys = t[sel], y[sel]
+    outside = np.abs(ys - final) > band
+    if outside[-1]:
+        raise MeasureError("not settled by the end of the window")
+    if not np.any(outside):
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    return float(ts[last + 1] - t0)
+
+
+def step_spectrum(t, y, t0, t1, n=4096):
+    """Spectrum of the derivative of a step response on [t0, t1] (uniformly resampled).
+
+    Returns (f, Y) where Y is the FFT of dy/dt times dt: for a unit step the transfer
+    function itself. A Hann-free, one-sided estimate; the window must hold the whole
+    response (it should have settled by t1).
+    """
+    t, y = _clean(t, y)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError("window outside the data")
+    tu = np.linspace(t0, t1, n)
+    yu = np.interp(tu, t, y)
+    dy = np.diff(yu)
+    dt = tu[1] - tu[0]
+    spec = np.fft.rfft(dy)
+    f = np.fft.rfftfreq(dy.size, dt)
+    return f[1:], spec[1:]
+
+
+def loop_gain_pm(t, v_fwd, v_ret, t0, t1, fmax=None):
+    """Phase margin (deg) and unity-gain frequency (Hz) from a series voltage injection.
+
+    A step is injected between the loop's return side (v_ret) and its forward side
+    (v_fwd); the loop gain is T = -V_ret / V_fwd (Middlebrook). Both responses are
+    taken on the same window [t0, t1]. Raises MeasureError if |T| never crosses 1.
+    """
+    f, fwd = step_spectrum(t, v_fwd, t0, t1)
+    _, ret = step_spectrum(t, v_ret, t0, t1)
+    if np.any(np.abs(fwd) == 0):
+        raise MeasureError("no forward response")
+    T = -ret / fwd
+    if fmax is not None:
+        keep = f <= fmax
+        f, T = f[keep], T[keep]
+    mag = np.abs(T)
+    cross = np.nonzero((mag[:-1] >= 1.0) & (mag[1:] < 1.0))[0]
+    if cross.size == 0:
+        raise MeasureError("loop gain does not cross unity in the window")
+    i = cross[0]
+    # interpolate on log |T| against log f
+    la, lb = math.log(mag[i]), math.log(mag[i + 1])
+    fa, fb = math.log(f[i]), math.log(f[i + 1])
+    w = la / (la - lb)
+    fu = math.exp(fa + w * (fb - fa))
+    ph = np.unwrap(np.angle(T))
+    phase = ph[i] + w * (ph[i + 1] - ph[i])
+    pm = 180.0 + math.degrees(phase)
+    # fold into (-180, 180]
+    pm = (pm + 180.0) % 360.0 - 180.0
+    return pm, fu
+
+
+def bandwidth_3db(t, vin, vout, t0, t1):
+    """Closed-loop -3 dB frequency (Hz) from a step at the input: |H(f)| relative to its
+    lowest-frequency value falls below 1/sqrt(2). Raises MeasureError if it never does."""
+    f, xin = step_spectrum(t, vin, t0, t1)
+    _, xout = step_spectrum(t, vout, t0, t1)
+    if np.any(np.abs(xin) == 0):
+        raise MeasureError("no input step")
+    H = np.abs(xout / xin)
+    ref = H[0]
+    if ref <= 0:
+        raise MeasureError("no output response")
+    below = np.nonzero(H < ref / math.sqrt(2.0))[0]
+    if below.size == 0:
+        raise MeasureError("response does not fall 3 dB in the window")
+    i = below[0]
+    if i == 0:
+        raise MeasureError("response already 3 dB down at the lowest frequency")
+    a, b = H[i - 1] / ref, H[i] / ref
+    target = 1.0 / math.sqrt(2.0)
+    w = (a - target) / (a - b)
+    return float(f[i - 1] + w * (f[i] - f[i - 1]))

@@ -1,0 +1,140 @@
+"""Figures of the seq_tran bench from the 5 V phases that the level shifters deliver.
+
+Reads seq_tran.dat (ngspice wrdata with wr_singlescale and wr_vecnames: a header of
+vector names, then one row a time point) from $SIGNOFF_DIR or the path given, and the
+ngspice log run.log beside it for the run's time. Prints "name = number" lines:
+
+  dead_band_us      longest time PHO is open at a boundary (PHO falls to PHO rises)
+  min_dead_band_us  shortest such time
+  min_sht_us        shortest complete SHT pulse of any stage
+  min_nul_us        shortest complete NUL pulse of any stage
+  min_nul_gap_us    shortest time from a NUL opening to the next PHO opening
+  steps             steps checked at mid-step (10 us after the boundary's PHO opening)
+  seq_errors        phase levels (23 phases and SYNC) at mid-step that differ from the
+                    architecture's table, counted bit by bit
+  overlap_errors    times two gate switches of one stage, or AMP with SHT or NUL, or
+                    SHT with NUL, are closed at once
+  run_s             ngspice's total analysis time (from run.log, when it is there)
+
+Levels: a 5 V phase is closed above VDD/2 (VDD read from the v(vdd) column), SYNC is
+high above DVDD/2 ($SIGNOFF_DVDD, else 1.8 V).
+"""
+
+import os
+import re
+import sys
+
+import numpy as np
+
+STAGE_PHASES = ["in", "fbk", "azi", "azf", "amp", "sht", "nul"]
+PHASES = ["pho", "phd"] + [f"{p}_{s}" for s in "abc" for p in STAGE_PHASES]
+
+# Roles of stages a, b, c in steps 1..6 (architecture, Sequence).
+ROLES = [("in", "fb", "azf"), ("in", "azi", "fb"), ("azf", "in", "fb"),
+         ("fb", "in", "azi"), ("fb", "azf", "in"), ("azi", "fb", "in")]
+CLOSED = {"in": {"in", "amp"}, "fb": {"fbk", "amp"}, "azf": {"azf", "nul"}, "azi": {"azi", "nul"}}
+
+
+def expected(step):
+    """The 23 phases and SYNC at mid-step of step 1..6, as a dict of 0/1."""
+    levels = {"pho": 1, "phd": 0, "sync": int(step == 1)}
+    for stage, role in zip("abc", ROLES[step - 1]):
+        for p in STAGE_PHASES:
+            levels[f"{p}_{stage}"] = int(p in CLOSED[role])
+    return levels
+
+
+def read_table(path):
+    """(names, rows) of a wrdata file; names in lower case, with the node path stripped."""
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header or header[0].lower() != "time":
+            raise ValueError(f"{path}: no header of vector names")
+        names = [re.sub(r"^v\((?:.*\.)?(\w+?)(?:_h)?\)$", r"\1", name.lower()) for name in header]
+        rows = np.loadtxt(handle, ndmin=2)
+    if rows.shape[0] < 2 or rows.shape[1] != len(names):
+        raise ValueError(f"{path}: {rows.shape[1] if rows.size else 0} columns under {len(names)} names")
+    if not np.all(np.isfinite(rows)) or np.any(np.diff(rows[:, 0]) <= 0):
+        raise ValueError(f"{path}: values that are not numbers, or a time that does not increase")
+    return names, rows
+
+
+def edges(t, v, threshold):
+    """(rising times, falling times), each interpolated between the samples around it."""
+    above = v > threshold
+    k = np.nonzero(above[1:] != above[:-1])[0]
+    times = t[k] + (threshold - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    return times[above[k + 1]], times[~above[k + 1]]
+
+
+def pulses(t, v, threshold):
+    """Durations of complete high pulses."""
+    rise, fall = edges(t, v, threshold)
+    return [f - r for r in rise for f in fall[fall > r][:1]]
+
+
+def analyse(names, rows, dvdd=1.8):
+    columns = dict(zip(names, rows.T))
+    missing = [name for name in ["vdd", "sync", *PHASES] if name not in columns]
+    if missing:
+        raise ValueError(f"no column for {', '.join(missing)}")
+    t = columns["time"]
+    vth = np.median(columns["vdd"]) / 2
+    level = {name: columns[name] > vth for name in PHASES} | {"sync": columns["sync"] > dvdd / 2}
+
+    pho_rise, pho_fall = edges(t, columns["pho"], vth)
+    if len(pho_fall) < 2:
+        raise ValueError("fewer than two boundaries (PHO never opened twice)")
+    dead = [r - f for f in pho_fall for r in pho_rise[pho_rise > f][:1]]
+    sht = [d for s in "abc" for d in pulses(t, columns[f"sht_{s}"], vth)]
+    nul = [d for s in "abc" for d in pulses(t, columns[f"nul_{s}"], vth)]
+    gaps = [f - n for s in "abc" for n in edges(t, columns[f"nul_{s}"], vth)[1] for f in pho_fall[pho_fall > n][:1]]
+
+    # Step 1 runs from the reset's release to the first boundary; each PHO opening starts
+    # the next step. Check every step whose middle lies in the record.
+    errors, steps = 0, 0
+    marks = [(pho_fall[0] - 10e-6, 1)] + [(f + 10e-6, (k + 1) % 6 + 1) for k, f in enumerate(pho_fall)]
+    for when, step in marks:
+        if when <= t[0] or when >= t[-1]:
+            continue
+        i = int(np.searchsorted(t, when))
+        errors += sum(int(level[name][i]) != want for name, want in expected(step).items())
+        steps += 1
+
+    bad = np.zeros(len(t), dtype=bool)
+    for s in "abc":
+        gates = sum(level[f"{p}_{s}"].astype(int) for p in ("in", "fbk", "azi", "azf"))
+        amp, sh, nu = level[f"amp_{s}"], level[f"sht_{s}"], level[f"nul_{s}"]
+        bad |= (gates > 1) | (amp & (sh | nu)) | (sh & nu)
+    overlaps = int(np.count_nonzero(bad[1:] & ~bad[:-1]) + bad[0])
+
+    if not (dead and sht and nul and gaps):
+        raise ValueError("no complete dead band, SHT pulse, NUL pulse or NUL-to-boundary gap")
+    return {"dead_band_us": max(dead) * 1e6, "min_dead_band_us": min(dead) * 1e6,
+            "min_sht_us": min(sht) * 1e6, "min_nul_us": min(nul) * 1e6,
+            "min_nul_gap_us": min(gaps) * 1e6,
+            "steps": steps, "seq_errors": errors, "overlap_errors": overlaps}
+
+
+def run_seconds(log):
+    """ngspice's total analysis time from its log (rusage totaltime), or None."""
+    if not os.path.exists(log):
+        return None
+    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", open(log, errors="replace").read())
+    return float(found[-1]) if found else None
+
+
+def main(argv):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = argv[1] if len(argv) > 1 else os.path.join(folder, "seq_tran.dat")
+    figures = analyse(*read_table(path), dvdd=float(os.environ.get("SIGNOFF_DVDD", 1.8)))
+    seconds = run_seconds(os.path.join(os.path.dirname(path), "run.log"))
+    if seconds is not None:
+        figures["run_s"] = seconds
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

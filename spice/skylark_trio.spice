@@ -1,0 +1,122 @@
+* skylark_trio: the whole hard block. ppp_analog (every analog block, 23 level shifters),
+* the sequencer ppp_seq (rtl/ppp_seq.sv, in d_cosim through Verilator) behind XSPICE
+* bridges, and the kit's 1.8 V buffers on DVDD on every logic input, on the 23 phases and
+* on SYNC. Ports as docs/blocks.md.
+*
+* Logic glue, as modelled here:
+*   CLK RST_N TEST TS2..TS0 -> sky130_fd_sc_hd__buf_1 (the pins see real gates) ->
+*   adc_bridge (one threshold at DVDD/2: never an unknown; 0.1 ns, an input stage's delay) ->
+*   d_cosim ppp_seq_cosim (0.8 ns output delay: clock to Q plus the dual-edge XOR) ->
+*   dac_bridge (0 / dvdd, 0.2 ns edges: a sky130_fd_sc_hd flop's output into one gate) ->
+*   sky130_fd_sc_hd__buf_2 on DVDD (the real edges the level shifters see) -> ppp_analog.
+* The dac_bridge's high level is the parameter dvdd, not the DVDD node: a bench that moves
+* DVDD away from dvdd (a supply ramp) drives the output buffers' inputs from a fixed level,
+* which only their gates see.
+*
+* The library: `make seq` builds build/seq/ppp_seq_cosim.so with `ngspice vlnggen`. signoff
+* puts the project's root for $ROOT in a deck and in the files it includes; ngspice lowers
+* the case of the path, so the project's root must have no capital letters. Run by hand
+* (plain ngspice) this file needs $ROOT replaced.
+*
+* Two views: skylark_trio_lb has the divider's tap (FB) and the feedback stage's sense
+* input (FBS) on two ports, so that the held bench can inject its loop-gain step in series
+* at the FB tap; skylark_trio, the block as delivered, joins them.
+*
+* Digital nodes (d_*) stay inside this subcircuit: XSPICE digital nodes can't be subcircuit
+* ports, so every port is analog and the bridges sit here.
+* Wire loads: cw_* estimate 100 um of route (about 10 fF) from each output buffer to its
+* level shifter; the shifters' own wires are ppp_analog's.
+.subckt skylark_trio_lb VDD VSS DVDD IBIAS INP INN FB FBS REF OUT CLK RST_N TEST TS2 TS1 TS0 SYNC
+
+* --- Input buffers on DVDD.
+XBI_CLK CLK VSS VSS DVDD DVDD clk_b sky130_fd_sc_hd__buf_1
+XBI_RST RST_N VSS VSS DVDD DVDD rst_n_b sky130_fd_sc_hd__buf_1
+XBI_TEST TEST VSS VSS DVDD DVDD test_b sky130_fd_sc_hd__buf_1
+XBI_TS2 TS2 VSS VSS DVDD DVDD ts2_b sky130_fd_sc_hd__buf_1
+XBI_TS1 TS1 VSS VSS DVDD DVDD ts1_b sky130_fd_sc_hd__buf_1
+XBI_TS0 TS0 VSS VSS DVDD DVDD ts0_b sky130_fd_sc_hd__buf_1
+
+* --- Analog to digital bridges (the first node of a bracketed list is the MSB).
+ABIN [clk_b rst_n_b test_b ts2_b ts1_b ts0_b] [d_clk d_rst_n d_test d_ts2 d_ts1 d_ts0] seq_in
+.model seq_in adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=0.1n fall_delay=0.1n)
+
+* --- The sequencer.
+ASEQ [d_clk d_rst_n d_test d_ts2 d_ts1 d_ts0]
++ [d_sync d_pho d_phd
++ d_in_a d_fbk_a d_azi_a d_azf_a d_amp_a d_sht_a d_nul_a
++ d_in_b d_fbk_b d_azi_b d_azf_b d_amp_b d_sht_b d_nul_b
++ d_in_c d_fbk_c d_azi_c d_azf_c d_amp_c d_sht_c d_nul_c] seq_rtl
+.model seq_rtl d_cosim(simulation="$ROOT/build/seq/ppp_seq_cosim.so" delay=0.8n)
+
+* --- Digital to analog bridges.
+ABOUT
++ [d_sync d_pho d_phd
++ d_in_a d_fbk_a d_azi_a d_azf_a d_amp_a d_sht_a d_nul_a
++ d_in_b d_fbk_b d_azi_b d_azf_b d_amp_b d_sht_b d_nul_b
++ d_in_c d_fbk_c d_azi_c d_azf_c d_amp_c d_sht_c d_nul_c]
++ [s_sync s_pho s_phd
++ s_in_a s_fbk_a s_azi_a s_azf_a s_amp_a s_sht_a s_nul_a
++ s_in_b s_fbk_b s_azi_b s_azf_b s_amp_b s_sht_b s_nul_b
++ s_in_c s_fbk_c s_azi_c s_azf_c s_amp_c s_sht_c s_nul_c] seq_out
+.model seq_out dac_bridge(out_low=0 out_high={dvdd} t_rise=0.2n t_fall=0.2n)
+
+* --- Output buffers on DVDD, and the wire to each level shifter.
+XBO_SYNC s_sync VSS VSS DVDD DVDD SYNC sky130_fd_sc_hd__buf_2
+XBO_PHO s_pho VSS VSS DVDD DVDD pho sky130_fd_sc_hd__buf_2
+XBO_PHD s_phd VSS VSS DVDD DVDD phd sky130_fd_sc_hd__buf_2
+XBO_IN_A s_in_a VSS VSS DVDD DVDD in_a sky130_fd_sc_hd__buf_2
+XBO_FBK_A s_fbk_a VSS VSS DVDD DVDD fbk_a sky130_fd_sc_hd__buf_2
+XBO_AZI_A s_azi_a VSS VSS DVDD DVDD azi_a sky130_fd_sc_hd__buf_2
+XBO_AZF_A s_azf_a VSS VSS DVDD DVDD azf_a sky130_fd_sc_hd__buf_2
+XBO_AMP_A s_amp_a VSS VSS DVDD DVDD amp_a sky130_fd_sc_hd__buf_2
+XBO_SHT_A s_sht_a VSS VSS DVDD DVDD sht_a sky130_fd_sc_hd__buf_2
+XBO_NUL_A s_nul_a VSS VSS DVDD DVDD nul_a sky130_fd_sc_hd__buf_2
+XBO_IN_B s_in_b VSS VSS DVDD DVDD in_b sky130_fd_sc_hd__buf_2
+XBO_FBK_B s_fbk_b VSS VSS DVDD DVDD fbk_b sky130_fd_sc_hd__buf_2
+XBO_AZI_B s_azi_b VSS VSS DVDD DVDD azi_b sky130_fd_sc_hd__buf_2
+XBO_AZF_B s_azf_b VSS VSS DVDD DVDD azf_b sky130_fd_sc_hd__buf_2
+XBO_AMP_B s_amp_b VSS VSS DVDD DVDD amp_b sky130_fd_sc_hd__buf_2
+XBO_SHT_B s_sht_b VSS VSS DVDD DVDD sht_b sky130_fd_sc_hd__buf_2
+XBO_NUL_B s_nul_b VSS VSS DVDD DVDD nul_b sky130_fd_sc_hd__buf_2
+XBO_IN_C s_in_c VSS VSS DVDD DVDD in_c sky130_fd_sc_hd__buf_2
+XBO_FBK_C s_fbk_c VSS VSS DVDD DVDD fbk_c sky130_fd_sc_hd__buf_2
+XBO_AZI_C s_azi_c VSS VSS DVDD DVDD azi_c sky130_fd_sc_hd__buf_2
+XBO_AZF_C s_azf_c VSS VSS DVDD DVDD azf_c sky130_fd_sc_hd__buf_2
+XBO_AMP_C s_amp_c VSS VSS DVDD DVDD amp_c sky130_fd_sc_hd__buf_2
+XBO_SHT_C s_sht_c VSS VSS DVDD DVDD sht_c sky130_fd_sc_hd__buf_2
+XBO_NUL_C s_nul_c VSS VSS DVDD DVDD nul_c sky130_fd_sc_hd__buf_2
+Cw_pho pho VSS 10f
+Cw_phd phd VSS 10f
+Cw_in_a in_a VSS 10f
+Cw_fbk_a fbk_a VSS 10f
+Cw_azi_a azi_a VSS 10f
+Cw_azf_a azf_a VSS 10f
+Cw_amp_a amp_a VSS 10f
+Cw_sht_a sht_a VSS 10f
+Cw_nul_a nul_a VSS 10f
+Cw_in_b in_b VSS 10f
+Cw_fbk_b fbk_b VSS 10f
+Cw_azi_b azi_b VSS 10f
+Cw_azf_b azf_b VSS 10f
+Cw_amp_b amp_b VSS 10f
+Cw_sht_b sht_b VSS 10f
+Cw_nul_b nul_b VSS 10f
+Cw_in_c in_c VSS 10f
+Cw_fbk_c fbk_c VSS 10f
+Cw_azi_c azi_c VSS 10f
+Cw_azf_c azf_c VSS 10f
+Cw_amp_c amp_c VSS 10f
+Cw_sht_c sht_c VSS 10f
+Cw_nul_c nul_c VSS 10f
+
+* --- The analog part (1.8 V phases in the sequencer's vector order).
+XANA VDD VSS DVDD IBIAS INP INN FB FBS REF OUT pho phd
++ in_a fbk_a azi_a azf_a amp_a sht_a nul_a
++ in_b fbk_b azi_b azf_b amp_b sht_b nul_b
++ in_c fbk_c azi_c azf_c amp_c sht_c nul_c ppp_analog
+.ends skylark_trio_lb
+
+* The hard block as delivered: the feedback stage senses the divider's tap FB itself.
+.subckt skylark_trio VDD VSS DVDD IBIAS INP INN FB REF OUT CLK RST_N TEST TS2 TS1 TS0 SYNC
+XLB VDD VSS DVDD IBIAS INP INN FB FB REF OUT CLK RST_N TEST TS2 TS1 TS0 SYNC skylark_trio_lb
+.ends skylark_trio

@@ -1,0 +1,69 @@
+# Blocks, ports and levels
+
+The contract between the blocks of skylark-trio: every leaf's port list, the sense of each
+port and the levels it works at. The plan behind it is the architecture document
+("skylark-trio: architecture and budgets", sections Blocks, Ports and Sequence); every
+size is argued in the comments of the block's own file in spice/.
+
+## Common conventions
+
+- Supplies: VDD 3.0 to 5.5 V, VSS 0 V (one substrate net), DVDD 1.62 to 1.98 V.
+- Devices: sky130_fd_pr__pfet_g5v0d10v5 / nfet_g5v0d10v5 (units in um; every MOS has
+  ad, as, pd, ps from its fingers: for nf fingers of width w, a diffusion 0.29 um long
+  between gates, ends 0.29 um), sky130_fd_pr__res_high_po (r0 r1 b; w, l in um),
+  sky130_fd_pr__cap_mim_m3_1 (c0 c1; w, l in um; about 2 fF/um2). No m= on a subcircuit
+  of our own: repeat the instance.
+- Bias currents (from ppp_bias, 2.5 uA nominal each, from IBIAS = 5 uA):
+  - port `ibn`: 2.5 uA flows INTO the block at this port (ppp_bias sources it from a
+    cascoded PMOS mirror); the block ends it in an NMOS diode to VSS and mirrors from it.
+  - port `ibp`: 2.5 uA flows OUT of the block at this port (ppp_bias sinks it with a
+    cascoded NMOS mirror); the block feeds it from a PMOS diode at VDD and mirrors from it.
+- Reference voltages from ppp_bias (gate loads only):
+  - `vcmx`, about 1.5 V: the common mode of X1/X2 and of every Gm stage's outputs.
+  - `vcmaz`, about 0.8 V: the integrators' output common mode (aux-pair gate level).
+- Switch controls: a 5 V phase `p` comes as the pair `p_h` (true, high = switch closed)
+  and `p_hb` (complement) from one ppp_ls. 1.8 V phases are the sequencer's, named `p`.
+
+## Phase names
+
+For stage s in a, b, c: in_s, fbk_s, azi_s, azf_s, amp_s, sht_s, nul_s; global pho, phd.
+The sequencer's output vector, most significant bit first (24 bits):
+sync pho phd in_a fbk_a azi_a azf_a amp_a sht_a nul_a in_b ... nul_b in_c ... nul_c.
+Its input vector, most significant bit first (6 bits): clk rst_n test ts2 ts1 ts0.
+
+## Leaves
+
+| cell | ports | sense |
+|---|---|---|
+| ppp_gm | VDD VSS gp gn tail op on cmc azp azn ibn ibp | v(gp)-v(gn) up: v(op)-v(on) up (current into op). v(azp)-v(azn) up: v(op)-v(on) up. cmc up: CM of op/on down. tail: the input pair's common source and n-well, fed 12 uA by ppp_bias. |
+| ppp_sw | VDD VSS inp inn fb ref gp gn op on xp xn ip in cmc cmx cmi, then in_h in_hb fbk_h fbk_hb azi_h azi_hb azf_h azf_hb amp_h amp_hb sht_h sht_hb nul_h nul_hb | IN: gp-inp, gn-inn. FBK: gp-ref, gn-fb. AZI: gp-inn, gn-inn. AZF: gp-ref, gn-ref. AMP: op-xp, on-xn, cmc-cmx. not AMP: cmc-cmi. SHT: op-on. NUL: op-ip, on-in. |
+| ppp_int | VDD VSS ip in azp azn sop son cmi vcmx vcmaz ibn ibp | Miller integrator: current into ip drives azp down, into in drives azn down; output CM held at vcmaz. CM sense of sop/son (the stage's op/on) drives cmi so that their CM sits at vcmx (CM high: cmi up). |
+| ppp_cmfb | VDD VSS xp xn vcmx cmx ibn ibp | CM of xp/xn above vcmx: cmx up. Drives the cmc of the two working stages. |
+| ppp_out | VDD VSS xp xn out pho_h pho_hb phd_h phd_hb ibn ibp | PHO: its inputs (the Miller nodes) to xp/xn; PHD: xp-xn. v(xp)-v(xn) up: OUT up. |
+| ppp_div | out fb ref VSS | 9 units OUT-FB, 1 unit FB-REF, dummies at both ends; body on VSS. |
+| ppp_ls | DVDD VDD VSS a y yb | a (1.8 V logic) high: y at VDD, yb at VSS. |
+| ppp_bias | see spice/ppp_bias.spice | IBIAS in; tails, ibn/ibp lines, vcmx, vcmaz out. |
+
+Loop sense: the input stage takes (gp, gn) = (INP, INN), the feedback stage (REF, FB), so
+the summed current is gm(INP-INN) + gm(REF-FB); ppp_out makes OUT rise with X1-X2, and
+the divider closes the loop with FB-REF = (OUT-REF)/10, so FB-REF = INP-INN.
+
+## Levels
+
+- ppp_core: three ppp_gm with their ppp_sw (the block to be drawn).
+- ppp_analog: ppp_core, three ppp_int, ppp_cmfb, ppp_out, ppp_div, 23 ppp_ls (one a phase;
+  SYNC is not shifted), ppp_bias; 1.8 V phase inputs.
+- skylark_trio: ppp_analog, the sequencer in d_cosim behind XSPICE bridges with real
+  edges, and the kit's 1.8 V buffers (sky130_fd_sc_hd__buf_*) on every phase and on SYNC.
+
+Estimated wire loads are capacitors named cw_* in the level above each leaf.
+
+## Level ports
+
+- ppp_analog: VDD VSS DVDD IBIAS INP INN FB REF OUT, then the 23 1.8 V phases in the
+  sequencer's vector order: pho phd in_a fbk_a azi_a azf_a amp_a sht_a nul_a in_b fbk_b
+  azi_b azf_b amp_b sht_b nul_b in_c fbk_c azi_c azf_c amp_c sht_c nul_c.
+- skylark_trio: VDD VSS DVDD IBIAS INP INN FB REF OUT CLK RST_N TEST TS2 TS1 TS0 SYNC.
+- Gate levels of the loads: cmc is the gate of each Gm stage's PMOS load sources, near
+  VDD - 1.2 V; ppp_cmfb and ppp_int drive it over VDD - 2.0 V to VDD - 0.6 V into gate
+  loads only.
