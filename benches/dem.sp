@@ -5,14 +5,14 @@
 * (half-sum: the line's intercept) and gain (half-difference over 40 mV) (design review F3).
 * Parameter cmtop: the input common mode is cmtop x (VDD - 1.8 V).
 * Bench: supplies and REF ideal; IBIAS an ideal 5 uA; the inputs through 1 kOhm a side
-* (design review F5); CLK 1.6 MHz and the logic inputs through 1 kOhm with 20 ns edges;
+* (design review F5); CLK 1.6 MHz and the logic inputs through 1 kOhm with real edges (CLK about 30 ns);
 * OUT loaded with 10 pF.
 .include spice/ppp_core.spice
 .include spice/ppp_analog.spice
 .include spice/skylark_trio.spice
 
 .param vcm = {cmtop*(vdd-1.8)}
-.param tsw = 241.5u
+.param tsw = 242.5u
 Vvdd VDD 0 {vdd}
 Vdvdd DVDD 0 {dvdd}
 Iib VDD IBIAS 5u
@@ -26,7 +26,10 @@ Vinn sn sni 0
 Rsp spi INP 1k
 Rsn sni INN 1k
 * logic
-Vclk clk0 0 pulse(0 {dvdd} 0 20n 20n 292.5n 625n)
+* CLK 1.6 MHz: a squashed sine (edges about 30 ns, 10 to 90%) through 1 kOhm. A PULSE
+* source's corners are breakpoints, and restarting the step at 6,000 of them a run cost
+* about a quarter of the transient's time.
+Bclk clk0 0 v = {dvdd}*0.5*(1 + tanh(12*sin(2*3.141592653589793*1.6e6*time)))
 Rclk clk0 CLK 1k
 Vrst rst0 0 pwl(0 0 2u 0 2.02u {dvdd})
 Rrst rst0 RST_N 1k
@@ -38,14 +41,16 @@ XDUT VDD 0 DVDD IBIAS INP INN FB REF OUT CLK RST_N TEST TS2 TS1 TS0 SYNC skylark
 Cload OUT 0 10p
 
 .save v(FB) v(OUT) v(REF) v(SYNC) i(Vinp) i(Vinn) i(Vvdd) v(INP) v(INN)
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 382u 0 100n
-* cycle boundaries from SYNC (high in step 1): rise 1 starts cycle 2 (the measured
-* +40 mV cycle), rise 2 starts cycle 3 (input switched; one step discarded).
-meas tran tc2 when v(SYNC)=0.9 rise=1
-meas tran tc3 when v(SYNC)=0.9 rise=2
+tran 20n 383u 0 100n
+* cycle boundaries from SYNC (high in step 1; reset starts in step 1, so SYNC's first
+* rise is at t = 0): rise 2 starts cycle 2 (the measured +40 mV cycle), rise 3 starts
+* cycle 3 (input switched at tsw = 242.5 us, the same edge; one step discarded).
+meas tran tc2 when v(SYNC)=0.9 rise=2
+meas tran tc3 when v(SYNC)=0.9 rise=3
 let tp0 = tc2
 let tp1 = tc3
 let tn0 = tc3 + 20u

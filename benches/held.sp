@@ -12,7 +12,7 @@
 * pm_deg is the lower of the two margins; bw_khz is taken at full signal, where it is lowest.
 * The figures come from python/held_post.py, which reads held_wave.txt.
 * Bench: ideal supplies, REF and 5 uA IBIAS; inputs through 1 kOhm a side; logic through
-* 1 kOhm with 20 ns edges; OUT loaded with 10 pF.
+* 1 kOhm with real edges (CLK about 30 ns); OUT loaded with 10 pF.
 .include spice/ppp_core.spice
 .include spice/ppp_analog.spice
 .include spice/skylark_trio.spice
@@ -39,7 +39,10 @@ Rsn sn INN 1k
 * series injection at the FB tap: FBS = FB + vinj
 Vinj FBS FB pwl(0 0 {tinj} 0 {tinj+100n} 0.5m {tinj2} 0.5m {tinj2+100n} 0)
 * logic
-Vclk clk0 0 pulse(0 {dvdd} 0 20n 20n 292.5n 625n)
+* CLK 1.6 MHz: a squashed sine (edges about 30 ns, 10 to 90%) through 1 kOhm. A PULSE
+* source's corners are breakpoints, and restarting the step at 6,000 of them a run cost
+* about a quarter of the transient's time.
+Bclk clk0 0 v = {dvdd}*0.5*(1 + tanh(12*sin(2*3.141592653589793*1.6e6*time)))
 Rclk clk0 CLK 1k
 Vrst rst0 0 pwl(0 0 2u 0 2.02u {dvdd})
 Rrst rst0 RST_N 1k
@@ -52,10 +55,11 @@ XDUT VDD 0 DVDD IBIAS INP INN FB FBS REF OUT CLK RST_N TEST TS2 TS1 TS0 SYNC sky
 Cload OUT 0 10p
 
 .save v(FB) v(FBS) v(OUT) v(REF) v(sp) v(sn)
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n {tend} 0 50n
+tran 20n 495u 0 50n
 let vo = v(OUT) - v(REF)
 let vd = v(sp) - v(sn)
 wrdata held_wave.txt vo v(FB) v(FBS) vd

@@ -1,7 +1,8 @@
 * idd: VDD current of skylark_trio averaged over one running DEM cycle (the second after
-* reset, between SYNC's first and second rising edges), input +40 mV at CM 1.0 V.
+* reset, between SYNC's second and third rising edges: reset starts in step 1, so the
+* first rise is at t = 0), input +40 mV at CM 1.0 V.
 * Bench: ideal supplies, REF and 5 uA IBIAS (its 5 uA is not VDD current); inputs through
-* 1 kOhm; logic through 1 kOhm with 20 ns edges; OUT loaded with 10 pF.
+* 1 kOhm; logic through 1 kOhm with real edges (CLK about 30 ns); OUT loaded with 10 pF.
 .include spice/ppp_core.spice
 .include spice/ppp_analog.spice
 .include spice/skylark_trio.spice
@@ -14,7 +15,10 @@ Vsp sp 0 1.02
 Vsn sn 0 0.98
 Rsp sp INP 1k
 Rsn sn INN 1k
-Vclk clk0 0 pulse(0 {dvdd} 0 20n 20n 292.5n 625n)
+* CLK 1.6 MHz: a squashed sine (edges about 30 ns, 10 to 90%) through 1 kOhm. A PULSE
+* source's corners are breakpoints, and restarting the step at 6,000 of them a run cost
+* about a quarter of the transient's time.
+Bclk clk0 0 v = {dvdd}*0.5*(1 + tanh(12*sin(2*3.141592653589793*1.6e6*time)))
 Rclk clk0 CLK 1k
 Vrst rst0 0 pwl(0 0 2u 0 2.02u {dvdd})
 Rrst rst0 RST_N 1k
@@ -26,10 +30,11 @@ XDUT VDD 0 DVDD IBIAS INP INN FB REF OUT CLK RST_N TEST TS2 TS1 TS0 SYNC skylark
 Cload OUT 0 10p
 
 .save v(SYNC) i(Vvdd) i(Vdvdd)
+.options klu
 .control
-tran 20n 245u 0 100n
-meas tran tc2 when v(SYNC)=0.9 rise=1
-meas tran tc3 when v(SYNC)=0.9 rise=2
+tran 20n 246u 0 100n
+meas tran tc2 when v(SYNC)=0.9 rise=2
+meas tran tc3 when v(SYNC)=0.9 rise=3
 meas tran ivdd avg i(Vvdd) from=$&tc2 to=$&tc3
 meas tran idvdd avg i(Vdvdd) from=$&tc2 to=$&tc3
 let idd = -ivdd*1e6

@@ -2,8 +2,11 @@
 * C in auto-zero at REF), from .noise. An estimate: ngspice has no periodic noise analysis,
 * and this excludes auto-zero noise folding (the stretch row's definition). The holding
 * integrators of A and B are DC sources at their held level (vcmaz); their sampled noise is
-* part of the folding that the row excludes. The switch controls are DC levels at 0 or VDD
-* (the level shifters only hold levels in a held state). The inputs are driven directly
+* part of the folding that the row excludes. The switch controls come from the held-state
+* vector that `make held` writes from the RTL (build/held/state_1.spice), through the 23
+* level shifters; the auto-zero stage C is in NUL there, but its integrator is left out
+* here (no DC point of its own once NUL opens), so C's outputs, off the summing nodes,
+* end on its integrator lines' 1 TOhm. The inputs are driven directly
 * (no source resistance: the bench's 1 kOhm would add 5.8 nV/rtHz of its own).
 * Caveat (tool notes): the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, and
 * the on-switches IN and FBK sit in series with the pairs' gates, so their contribution
@@ -28,52 +31,33 @@ Vazh azh 0 0.8
 Vcmia cmia 0 {vdd-1.2}
 Vcmib cmib 0 {vdd-1.2}
 Vcmic cmic 0 {vdd-1.2}
-Vpho_h pho_h 0 {vdd}
-Vpho_hb pho_hb 0 0
-Vphd_h phd_h 0 0
-Vphd_hb phd_hb 0 {vdd}
-Vin_a_h in_a_h 0 {vdd}
-Vin_a_hb in_a_hb 0 0
-Vfbk_a_h fbk_a_h 0 0
-Vfbk_a_hb fbk_a_hb 0 {vdd}
-Vazi_a_h azi_a_h 0 0
-Vazi_a_hb azi_a_hb 0 {vdd}
-Vazf_a_h azf_a_h 0 0
-Vazf_a_hb azf_a_hb 0 {vdd}
-Vamp_a_h amp_a_h 0 {vdd}
-Vamp_a_hb amp_a_hb 0 0
-Vsht_a_h sht_a_h 0 0
-Vsht_a_hb sht_a_hb 0 {vdd}
-Vnul_a_h nul_a_h 0 0
-Vnul_a_hb nul_a_hb 0 {vdd}
-Vin_b_h in_b_h 0 0
-Vin_b_hb in_b_hb 0 {vdd}
-Vfbk_b_h fbk_b_h 0 {vdd}
-Vfbk_b_hb fbk_b_hb 0 0
-Vazi_b_h azi_b_h 0 0
-Vazi_b_hb azi_b_hb 0 {vdd}
-Vazf_b_h azf_b_h 0 0
-Vazf_b_hb azf_b_hb 0 {vdd}
-Vamp_b_h amp_b_h 0 {vdd}
-Vamp_b_hb amp_b_hb 0 0
-Vsht_b_h sht_b_h 0 0
-Vsht_b_hb sht_b_hb 0 {vdd}
-Vnul_b_h nul_b_h 0 0
-Vnul_b_hb nul_b_hb 0 {vdd}
-Vin_c_h in_c_h 0 0
-Vin_c_hb in_c_hb 0 {vdd}
-Vfbk_c_h fbk_c_h 0 0
-Vfbk_c_hb fbk_c_hb 0 {vdd}
-Vazi_c_h azi_c_h 0 0
-Vazi_c_hb azi_c_hb 0 {vdd}
-Vazf_c_h azf_c_h 0 {vdd}
-Vazf_c_hb azf_c_hb 0 0
-Vamp_c_h amp_c_h 0 0
-Vamp_c_hb amp_c_hb 0 {vdd}
-Vsht_c_h sht_c_h 0 {vdd}
-Vsht_c_hb sht_c_hb 0 0
-Vnul_c_h nul_c_h 0 0
-Vnul_c_hb nul_c_hb 0 {vdd}
+* the held state's phases: the RTL's vector for state 1 (make held), through the level
+* shifters as in the chip
+.include build/held/state_1.spice
+Vdvdd DVDD 0 {dvdd}
+XLS_PHO DVDD VDD 0 pho pho_h pho_hb ppp_ls
+XLS_PHD DVDD VDD 0 phd phd_h phd_hb ppp_ls
+XLS_IN_A DVDD VDD 0 in_a in_a_h in_a_hb ppp_ls
+XLS_FBK_A DVDD VDD 0 fbk_a fbk_a_h fbk_a_hb ppp_ls
+XLS_AZI_A DVDD VDD 0 azi_a azi_a_h azi_a_hb ppp_ls
+XLS_AZF_A DVDD VDD 0 azf_a azf_a_h azf_a_hb ppp_ls
+XLS_AMP_A DVDD VDD 0 amp_a amp_a_h amp_a_hb ppp_ls
+XLS_SHT_A DVDD VDD 0 sht_a sht_a_h sht_a_hb ppp_ls
+XLS_NUL_A DVDD VDD 0 nul_a nul_a_h nul_a_hb ppp_ls
+XLS_IN_B DVDD VDD 0 in_b in_b_h in_b_hb ppp_ls
+XLS_FBK_B DVDD VDD 0 fbk_b fbk_b_h fbk_b_hb ppp_ls
+XLS_AZI_B DVDD VDD 0 azi_b azi_b_h azi_b_hb ppp_ls
+XLS_AZF_B DVDD VDD 0 azf_b azf_b_h azf_b_hb ppp_ls
+XLS_AMP_B DVDD VDD 0 amp_b amp_b_h amp_b_hb ppp_ls
+XLS_SHT_B DVDD VDD 0 sht_b sht_b_h sht_b_hb ppp_ls
+XLS_NUL_B DVDD VDD 0 nul_b nul_b_h nul_b_hb ppp_ls
+XLS_IN_C DVDD VDD 0 in_c in_c_h in_c_hb ppp_ls
+XLS_FBK_C DVDD VDD 0 fbk_c fbk_c_h fbk_c_hb ppp_ls
+XLS_AZI_C DVDD VDD 0 azi_c azi_c_h azi_c_hb ppp_ls
+XLS_AZF_C DVDD VDD 0 azf_c azf_c_h azf_c_hb ppp_ls
+XLS_AMP_C DVDD VDD 0 amp_c amp_c_h amp_c_hb ppp_ls
+XLS_SHT_C DVDD VDD 0 sht_c sht_c_h sht_c_hb ppp_ls
+XLS_NUL_C DVDD VDD 0 nul_c nul_c_h nul_c_hb ppp_ls
 Cload OUT 0 10p
 .control
 op

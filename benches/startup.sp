@@ -3,7 +3,7 @@
 * ramp until OUT-REF stays within 1% of its final value, the average over the last DEM
 * cycle of the run (280 to 400 us).
 * Bench: ideal supplies (ramped), REF and 5 uA IBIAS; inputs through 1 kOhm a side; logic
-* through 1 kOhm with 20 ns edges; OUT loaded with 10 pF.
+* through 1 kOhm with real edges (CLK about 30 ns); OUT loaded with 10 pF.
 .include spice/ppp_core.spice
 .include spice/ppp_analog.spice
 .include spice/skylark_trio.spice
@@ -16,7 +16,10 @@ Vsp sp 0 pwl(0 0 10u 1.02)
 Vsn sn 0 pwl(0 0 10u 0.98)
 Rsp sp INP 1k
 Rsn sn INN 1k
-Vclk clk0 0 pulse(0 {dvdd} 0 20n 20n 292.5n 625n)
+* CLK 1.6 MHz: a squashed sine (edges about 30 ns, 10 to 90%) through 1 kOhm. A PULSE
+* source's corners are breakpoints, and restarting the step at 6,000 of them a run cost
+* about a quarter of the transient's time.
+Bclk clk0 0 v = {dvdd}*0.5*(1 + tanh(12*sin(2*3.141592653589793*1.6e6*time)))
 Rclk clk0 CLK 1k
 Vrst rst0 0 pwl(0 0 12u 0 12.02u {dvdd})
 Rrst rst0 RST_N 1k
@@ -28,6 +31,7 @@ XDUT VDD 0 DVDD IBIAS INP INN FB REF OUT CLK RST_N TEST TS2 TS1 TS0 SYNC skylark
 Cload OUT 0 10p
 
 .save v(OUT) v(REF)
+.options klu
 .control
 tran 20n 400u 0 100n
 let vo = v(OUT) - v(REF)

@@ -13,9 +13,9 @@
 + pho phd in_a fbk_a azi_a azf_a amp_a sht_a nul_a in_b fbk_b azi_b azf_b amp_b sht_b nul_b in_c fbk_c azi_c azf_c amp_c sht_c nul_c
 
 * --- the core
-XCORE VDD VSS INP INN FBS REF X1 X2 cmx tail_a op_a on_a ip_a in_a cmi_a azp_a azn_a ibn_ga
-+ ibp_ga tail_b op_b on_b ip_b in_b cmi_b azp_b azn_b ibn_gb ibp_gb tail_c op_c on_c ip_c
-+ in_c cmi_c azp_c azn_c ibn_gc ibp_gc in_a_h in_a_hb fbk_a_h fbk_a_hb azi_a_h azi_a_hb
+XCORE VDD VSS INP INN FBS REF X1 X2 cmx tail_a op_a on_a izp_a izn_a cmi_a azp_a azn_a ibn_ga
++ ibp_ga tail_b op_b on_b izp_b izn_b cmi_b azp_b azn_b ibn_gb ibp_gb tail_c op_c on_c izp_c
++ izn_c cmi_c azp_c azn_c ibn_gc ibp_gc in_a_h in_a_hb fbk_a_h fbk_a_hb azi_a_h azi_a_hb
 + azf_a_h azf_a_hb amp_a_h amp_a_hb sht_a_h sht_a_hb nul_a_h nul_a_hb in_b_h in_b_hb
 + fbk_b_h fbk_b_hb azi_b_h azi_b_hb azf_b_h azf_b_hb amp_b_h amp_b_hb sht_b_h sht_b_hb
 + nul_b_h nul_b_hb in_c_h in_c_hb fbk_c_h fbk_c_hb azi_c_h azi_c_hb azf_c_h azf_c_hb
@@ -23,9 +23,9 @@ XCORE VDD VSS INP INN FBS REF X1 X2 cmx tail_a op_a on_a ip_a in_a cmi_a azp_a a
 + ppp_core
 
 * --- auto-zero integrators, one a stage
-XINTA VDD VSS ip_a in_a azp_a azn_a op_a on_a cmi_a vcmx vcmaz ibn_ia ibp_ia ppp_int
-XINTB VDD VSS ip_b in_b azp_b azn_b op_b on_b cmi_b vcmx vcmaz ibn_ib ibp_ib ppp_int
-XINTC VDD VSS ip_c in_c azp_c azn_c op_c on_c cmi_c vcmx vcmaz ibn_ic ibp_ic ppp_int
+XINTA VDD VSS izp_a izn_a azp_a azn_a op_a on_a cmi_a vcmx vcmaz ibn_ia ibp_ia ppp_int
+XINTB VDD VSS izp_b izn_b azp_b azn_b op_b on_b cmi_b vcmx vcmaz ibn_ib ibp_ib ppp_int
+XINTC VDD VSS izp_c izn_c azp_c azn_c op_c on_c cmi_c vcmx vcmaz ibn_ic ibp_ic ppp_int
 
 * --- summing-node CMFB, output stage, divider
 XCMFB VDD VSS X1 X2 vcmx cmx ibn_cm ibp_cm ppp_cmfb
@@ -70,18 +70,18 @@ Cw_FBS FBS VSS 10f
 Cw_REF REF VSS 10f
 Cw_OUT OUT VSS 20f
 Cw_cmx cmx VSS 15f
-Cw_ip_a ip_a VSS 10f
-Cw_in_a in_a VSS 10f
+Cw_ip_a izp_a VSS 10f
+Cw_in_a izn_a VSS 10f
 Cw_azp_a azp_a VSS 10f
 Cw_azn_a azn_a VSS 10f
 Cw_cmi_a cmi_a VSS 10f
-Cw_ip_b ip_b VSS 10f
-Cw_in_b in_b VSS 10f
+Cw_ip_b izp_b VSS 10f
+Cw_in_b izn_b VSS 10f
 Cw_azp_b azp_b VSS 10f
 Cw_azn_b azn_b VSS 10f
 Cw_cmi_b cmi_b VSS 10f
-Cw_ip_c ip_c VSS 10f
-Cw_in_c in_c VSS 10f
+Cw_ip_c izp_c VSS 10f
+Cw_in_c izn_c VSS 10f
 Cw_azp_c azp_c VSS 10f
 Cw_azn_c azn_c VSS 10f
 Cw_cmi_c cmi_c VSS 10f

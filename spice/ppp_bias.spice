@@ -24,6 +24,24 @@ XMN0 n0 ibias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 nf=5 ad=6.96 as=6.96
 * --- NMOS cascode bias vbnc: 1 uA into a diode of 1/16 unit (W/L = 2/16 against 8/4).
 XMNB vbnc vbnc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPB1 vbnc vbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
+* Start-up: vbnc's current comes from the PMOS bank, whose reference is sunk through a
+* cascode biased by vbnc: a loop with a zero-current state, which a supply ramp from 0
+* kept (the startup bench: vcmx at 0 V, OUT railed). XMSU1-12, a long PMOS (twelve
+* 0.42/20 in series, the kit's longest bin) with its gate on VSS, always leaks a fraction
+* of a uA into the vbnc diode, enough to turn the cascode on; in the on state it raises
+* vbnc by a fraction of the diode's overdrive.
+XMSU1 su1 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU2 su2 VSS su1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU3 su3 VSS su2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU4 su4 VSS su3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU5 su5 VSS su4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU6 su6 VSS su5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU7 su7 VSS su6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU8 su8 VSS su7 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU9 su9 VSS su8 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU10 su10 VSS su9 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU11 su11 VSS su10 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU12 vbnc VSS su11 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * --- PMOS reference: 2 uA sunk by the NMOS bank from a cascoded PMOS diode (gate of MP0 on
 * the top of the cascode, Sooch wide swing like the NMOS side).

@@ -15,9 +15,10 @@
 * the output sinks. Stage CM sense: degenerated NMOS differential-difference pairs (gates
 * at 1.5 V) into a cascoded PMOS diode at cmi, a 1:2.86 replica of the stage's load source
 * (XMLP in ppp_gm); see the section below for the loop's phase margin and range.
-* Currents from VDD: ibp 2.5, fold sources 2 x 3.0, output CMFB 1.0, CM sense 3.0 =
-* 12.5 uA, plus ibn 2.5 uA from ppp_bias: 15 uA, over the 10 uA budget (the OTA's tail
-* had to double for the AZ transient, and the CM sense's range needs 3 uA; see below).
+* Currents from VDD: ibp 2.5, fold sources 2 x 6.0, output CMFB 1.0, CM sense 3.0 =
+* 18.5 uA, plus ibn 2.5 uA from ppp_bias: 21 uA, over the 10 uA budget (the OTA must out-
+* drive the aux pair's full current to recover from its rails, and the CM sense's range
+* needs 3 uA; see below).
 *
 .subckt ppp_int VDD VSS ip in azp azn sop son cmi vcmx vcmaz ibn ibp
 
@@ -30,30 +31,34 @@ XRNC ibn nbi VSS sky130_fd_pr__res_high_po w=0.35 l=80
 XPD pbi pbi VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XRPC pbi ibp VSS sky130_fd_pr__res_high_po w=0.35 l=160
 
-* ---- OTA input pair: 3 uA tail (1.2 x ibn), W/L 20/1 in weak inversion ----
+* ---- OTA input pair: 6 uA tail (2.4 x ibn), W/L 20/1 in weak inversion ----
 * The tail sets how much output current the integrator has: in NUL the stage's offset
 * current (gm x Vos, 0.6 uA at 5 mV) and the aux pair's swing flow through C_AZ into the
 * OTA's output, and the charge the stage outputs gather in the 312 ns between SHT and NUL
 * lands on ip/in as a step. With a 1.5 uA tail (0.75 uA a side) the OTA slewed, azp followed
 * ip through C_AZ, the aux pair pushed the outputs further (positive feedback through C_AZ)
-* and the integrator ran to its rails (az_tran, tt: residual -23 mV).
-XNT ta nbi VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 nf=6 ad=1.02 as=1.02 pd=12.02 ps=12.02
+* and the integrator ran to its rails (az_tran, tt: residual -23 mV). With a 3 uA tail the
+* OTA delivered +/-1.5 uA a side, no more than the aux pair's fully steered current
+* (+/-1.5 uA a side of its 3 uA tail): started from the rails (the whole circuit's first
+* auto-zero, after an operating point that leaves the held integrators anywhere), the loop
+* never regained control and cycled between the rails (dem, tt). 6 uA gives 2x margin.
+XNT ta nbi VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 nf=12 ad=2.03 as=2.03 pd=24.03 ps=24.03
 * ip up -> more current out of fa -> less down the azp cascode -> azp down
 XI1 fa ip ta VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
 XI2 fb in ta VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
 
-* ---- fold: PMOS sources 3 uA (1.2 x ibp), PMOS cascodes (gate ibp) ----
-XPT1 fa pbi VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 nf=6 ad=1.02 as=1.02 pd=12.02 ps=12.02
-XPT2 fb pbi VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 nf=6 ad=1.02 as=1.02 pd=12.02 ps=12.02
+* ---- fold: PMOS sources 6 uA (2.4 x ibp), PMOS cascodes (gate ibp) ----
+XPT1 fa pbi VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 nf=12 ad=2.03 as=2.03 pd=24.03 ps=24.03
+XPT2 fb pbi VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 nf=12 ad=2.03 as=2.03 pd=24.03 ps=24.03
 XPC1 azp ibp fa VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPC2 azn ibp fb VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ---- output sinks: 1.5 uA, gate cmfb (6 fingers of 2/2 against the replica diode XEY's
+* ---- output sinks: 3 uA, gate cmfb (12 fingers of 2/2 against the replica diode XEY's
 * 2 fingers at 0.25 uA each), NMOS cascodes ----
 XNC1 azp ibn na1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XNC2 azn ibn na2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XNS1 na1 cmfb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 nf=6 ad=1.02 as=1.02 pd=12.02 ps=12.02
-XNS2 na2 cmfb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 nf=6 ad=1.02 as=1.02 pd=12.02 ps=12.02
+XNS1 na1 cmfb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 nf=12 ad=2.03 as=2.03 pd=24.03 ps=24.03
+XNS2 na2 cmfb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 nf=12 ad=2.03 as=2.03 pd=24.03 ps=24.03
 
 * ---- integrating capacitors C_AZ ~ 6 pF (cap_mim_m3_1, 55 x 55 um) ----
 XCAZP ip azp sky130_fd_pr__cap_mim_m3_1 w=55 l=55

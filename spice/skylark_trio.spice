@@ -1,14 +1,16 @@
 * skylark_trio: the whole hard block. ppp_analog (every analog block, 23 level shifters),
 * the sequencer ppp_seq (rtl/ppp_seq.sv, in d_cosim through Verilator) behind XSPICE
-* bridges, and the kit's 1.8 V buffers on DVDD on every logic input, on the 23 phases and
-* on SYNC. Ports as docs/blocks.md.
+* bridges, and the kit's 1.8 V buffers on DVDD on the 23 phases and on SYNC. Ports as docs/blocks.md.
 *
-* Logic glue, as modelled here:
-*   CLK RST_N TEST TS2..TS0 -> sky130_fd_sc_hd__buf_1 (the pins see real gates) ->
+* Logic glue, as modelled here (the logic inputs go straight to the bridges: a kit buffer
+* on CLK switched 3,200 times a DEM cycle and tripled the transient's time, measured on
+* 40 us of the dem bench: 57.7 s with input buffers, 18.7 s without):
+*   CLK RST_N TEST TS2..TS0 ->
 *   adc_bridge (one threshold at DVDD/2: never an unknown; 0.1 ns, an input stage's delay) ->
 *   d_cosim ppp_seq_cosim (0.8 ns output delay: clock to Q plus the dual-edge XOR) ->
 *   dac_bridge (0 / dvdd, 0.2 ns edges: a sky130_fd_sc_hd flop's output into one gate) ->
-*   sky130_fd_sc_hd__buf_2 on DVDD (the real edges the level shifters see) -> ppp_analog.
+*   sky130_fd_sc_hd__buf_1 on DVDD (the real edges the level shifters see; each drives one
+*   level shifter's input, about 15 fF with its wire) -> ppp_analog.
 * The dac_bridge's high level is the parameter dvdd, not the DVDD node: a bench that moves
 * DVDD away from dvdd (a supply ramp) drives the output buffers' inputs from a fixed level,
 * which only their gates see.
@@ -28,16 +30,8 @@
 * level shifter; the shifters' own wires are ppp_analog's.
 .subckt skylark_trio_lb VDD VSS DVDD IBIAS INP INN FB FBS REF OUT CLK RST_N TEST TS2 TS1 TS0 SYNC
 
-* --- Input buffers on DVDD.
-XBI_CLK CLK VSS VSS DVDD DVDD clk_b sky130_fd_sc_hd__buf_1
-XBI_RST RST_N VSS VSS DVDD DVDD rst_n_b sky130_fd_sc_hd__buf_1
-XBI_TEST TEST VSS VSS DVDD DVDD test_b sky130_fd_sc_hd__buf_1
-XBI_TS2 TS2 VSS VSS DVDD DVDD ts2_b sky130_fd_sc_hd__buf_1
-XBI_TS1 TS1 VSS VSS DVDD DVDD ts1_b sky130_fd_sc_hd__buf_1
-XBI_TS0 TS0 VSS VSS DVDD DVDD ts0_b sky130_fd_sc_hd__buf_1
-
 * --- Analog to digital bridges (the first node of a bracketed list is the MSB).
-ABIN [clk_b rst_n_b test_b ts2_b ts1_b ts0_b] [d_clk d_rst_n d_test d_ts2 d_ts1 d_ts0] seq_in
+ABIN [CLK RST_N TEST TS2 TS1 TS0] [d_clk d_rst_n d_test d_ts2 d_ts1 d_ts0] seq_in
 .model seq_in adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=0.1n fall_delay=0.1n)
 
 * --- The sequencer.
@@ -61,30 +55,30 @@ ABOUT
 .model seq_out dac_bridge(out_low=0 out_high={dvdd} t_rise=0.2n t_fall=0.2n)
 
 * --- Output buffers on DVDD, and the wire to each level shifter.
-XBO_SYNC s_sync VSS VSS DVDD DVDD SYNC sky130_fd_sc_hd__buf_2
-XBO_PHO s_pho VSS VSS DVDD DVDD pho sky130_fd_sc_hd__buf_2
-XBO_PHD s_phd VSS VSS DVDD DVDD phd sky130_fd_sc_hd__buf_2
-XBO_IN_A s_in_a VSS VSS DVDD DVDD in_a sky130_fd_sc_hd__buf_2
-XBO_FBK_A s_fbk_a VSS VSS DVDD DVDD fbk_a sky130_fd_sc_hd__buf_2
-XBO_AZI_A s_azi_a VSS VSS DVDD DVDD azi_a sky130_fd_sc_hd__buf_2
-XBO_AZF_A s_azf_a VSS VSS DVDD DVDD azf_a sky130_fd_sc_hd__buf_2
-XBO_AMP_A s_amp_a VSS VSS DVDD DVDD amp_a sky130_fd_sc_hd__buf_2
-XBO_SHT_A s_sht_a VSS VSS DVDD DVDD sht_a sky130_fd_sc_hd__buf_2
-XBO_NUL_A s_nul_a VSS VSS DVDD DVDD nul_a sky130_fd_sc_hd__buf_2
-XBO_IN_B s_in_b VSS VSS DVDD DVDD in_b sky130_fd_sc_hd__buf_2
-XBO_FBK_B s_fbk_b VSS VSS DVDD DVDD fbk_b sky130_fd_sc_hd__buf_2
-XBO_AZI_B s_azi_b VSS VSS DVDD DVDD azi_b sky130_fd_sc_hd__buf_2
-XBO_AZF_B s_azf_b VSS VSS DVDD DVDD azf_b sky130_fd_sc_hd__buf_2
-XBO_AMP_B s_amp_b VSS VSS DVDD DVDD amp_b sky130_fd_sc_hd__buf_2
-XBO_SHT_B s_sht_b VSS VSS DVDD DVDD sht_b sky130_fd_sc_hd__buf_2
-XBO_NUL_B s_nul_b VSS VSS DVDD DVDD nul_b sky130_fd_sc_hd__buf_2
-XBO_IN_C s_in_c VSS VSS DVDD DVDD in_c sky130_fd_sc_hd__buf_2
-XBO_FBK_C s_fbk_c VSS VSS DVDD DVDD fbk_c sky130_fd_sc_hd__buf_2
-XBO_AZI_C s_azi_c VSS VSS DVDD DVDD azi_c sky130_fd_sc_hd__buf_2
-XBO_AZF_C s_azf_c VSS VSS DVDD DVDD azf_c sky130_fd_sc_hd__buf_2
-XBO_AMP_C s_amp_c VSS VSS DVDD DVDD amp_c sky130_fd_sc_hd__buf_2
-XBO_SHT_C s_sht_c VSS VSS DVDD DVDD sht_c sky130_fd_sc_hd__buf_2
-XBO_NUL_C s_nul_c VSS VSS DVDD DVDD nul_c sky130_fd_sc_hd__buf_2
+XBO_SYNC s_sync VSS VSS DVDD DVDD SYNC sky130_fd_sc_hd__buf_1
+XBO_PHO s_pho VSS VSS DVDD DVDD pho sky130_fd_sc_hd__buf_1
+XBO_PHD s_phd VSS VSS DVDD DVDD phd sky130_fd_sc_hd__buf_1
+XBO_IN_A s_in_a VSS VSS DVDD DVDD in_a sky130_fd_sc_hd__buf_1
+XBO_FBK_A s_fbk_a VSS VSS DVDD DVDD fbk_a sky130_fd_sc_hd__buf_1
+XBO_AZI_A s_azi_a VSS VSS DVDD DVDD azi_a sky130_fd_sc_hd__buf_1
+XBO_AZF_A s_azf_a VSS VSS DVDD DVDD azf_a sky130_fd_sc_hd__buf_1
+XBO_AMP_A s_amp_a VSS VSS DVDD DVDD amp_a sky130_fd_sc_hd__buf_1
+XBO_SHT_A s_sht_a VSS VSS DVDD DVDD sht_a sky130_fd_sc_hd__buf_1
+XBO_NUL_A s_nul_a VSS VSS DVDD DVDD nul_a sky130_fd_sc_hd__buf_1
+XBO_IN_B s_in_b VSS VSS DVDD DVDD in_b sky130_fd_sc_hd__buf_1
+XBO_FBK_B s_fbk_b VSS VSS DVDD DVDD fbk_b sky130_fd_sc_hd__buf_1
+XBO_AZI_B s_azi_b VSS VSS DVDD DVDD azi_b sky130_fd_sc_hd__buf_1
+XBO_AZF_B s_azf_b VSS VSS DVDD DVDD azf_b sky130_fd_sc_hd__buf_1
+XBO_AMP_B s_amp_b VSS VSS DVDD DVDD amp_b sky130_fd_sc_hd__buf_1
+XBO_SHT_B s_sht_b VSS VSS DVDD DVDD sht_b sky130_fd_sc_hd__buf_1
+XBO_NUL_B s_nul_b VSS VSS DVDD DVDD nul_b sky130_fd_sc_hd__buf_1
+XBO_IN_C s_in_c VSS VSS DVDD DVDD in_c sky130_fd_sc_hd__buf_1
+XBO_FBK_C s_fbk_c VSS VSS DVDD DVDD fbk_c sky130_fd_sc_hd__buf_1
+XBO_AZI_C s_azi_c VSS VSS DVDD DVDD azi_c sky130_fd_sc_hd__buf_1
+XBO_AZF_C s_azf_c VSS VSS DVDD DVDD azf_c sky130_fd_sc_hd__buf_1
+XBO_AMP_C s_amp_c VSS VSS DVDD DVDD amp_c sky130_fd_sc_hd__buf_1
+XBO_SHT_C s_sht_c VSS VSS DVDD DVDD sht_c sky130_fd_sc_hd__buf_1
+XBO_NUL_C s_nul_c VSS VSS DVDD DVDD nul_c sky130_fd_sc_hd__buf_1
 Cw_pho pho VSS 10f
 Cw_phd phd VSS 10f
 Cw_in_a in_a VSS 10f

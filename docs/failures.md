@@ -14,3 +14,73 @@ VDD 3.0 V, where the tail node reaches VDD - 0.8 V.
 Fix so far: cascode L = 1 um with its gate from a 1/16 diode: -0.08% (tt), -0.03%
 (ss_cold), -0.14% (ff_hot). Still over budget: a regulated (gain-boosted) tail cascode is
 the next attempt; the gain row stays pending until then.
+
+## ppp_analog: the integrator's input shorted to a phase line
+Seen in the first whole-circuit dem transient (tt): every integrator sat at its rails
+(azp near 0 V), and OUT stayed near 0.96 V with +40 mV in. Cause: in ppp_analog the
+integrator inputs were named ip_s / in_s, and in_c is also the 1.8 V IN phase of stage C,
+so one integrator input of each stage was wired to a logic line. Fix: the integrator nodes
+are izp_s / izn_s in ppp_core, ppp_analog and the bench assembly.
+
+## ppp_int: the auto-zero loop cycled between the rails from a bad start
+Seen in the same transient, after the fix above: stage C's first auto-zero (step 1)
+cycled, azp_c swinging 0.08 to 1.24 V over the NUL phase, where the block bench had
+settled in 2.6 us. Cause: the whole circuit's operating point leaves the held integrators
+anywhere (no DC point, design review F9), so the first auto-zero starts with the aux pair
+fully steered (+/-1.5 uA a side), and the integrator's folded cascode could deliver only
++/-1.5 uA a side: once ip/in left virtual ground, C_AZ coupled them to the aux gates, a
+positive feedback. Fix: the OTA's tail, fold sources and output sinks doubled (6 uA tail,
++/-3 uA a side): C's first auto-zero settles to azp = azn = 0.704 V within 4 us. Cost:
++6 uA a stage's integrator.
+
+## skylark_trio: the clock's input buffer tripled the transient's time
+Seen timing 40 us of the dem bench (tt): 57.7 s of transient analysis, 4,520 time points,
+21,300 iterations. Cause: a kit buffer on the CLK pin switched twice a tick, and each of
+its fast edges forced small steps on the whole circuit (about 800 devices), with many
+rejected points. Fix: the logic inputs go straight to the adc_bridge (their pins see no
+transistor): 18.7 s, 2,951 points, 9,418 iterations. The outputs keep their kit buffers.
+
+## ppp_int (helper's first cut): the stage's CM loop rang in SHT
+Seen in the block bench az_tran (tt): during SHT the stage's output CM swung 1.73 to
+0.90 V, the integrator's NMOS input pair cut off when NUL closed, and the integrator ran to
+its rails (residual -18.8 mV). Cause: the stage's output node in SHT is an integrating
+node of about 50 fF, so the CM loop crossed over near 16 MHz, far above the pole at cmi
+(a ten-high replica, about 1 pF). Fix: 0.5 pF on each stage output (ppp_gm), a fast
+cascoded replica at cmi and degenerated sense pairs: 69 deg in SHT, 82 in NUL, 69 open
+(az_loops, tt). This is issue 4's case 3, now a row of the project's configuration.
+
+## ppp_int: stage CM 31 to 70 mV low; false operating point at ss_cold
+Seen in az_loops and gm_dc. Causes: a plain-diode replica (1.2 V across it against the
+load's 0.4 V) carried 13% more current, and a narrow 3.5 um replica scaled 2.46:1 instead
+of 2.86:1; a fixed 1 uA in the replica capped the loads at 6 uA, below the 6.5 uA that
+the fold sinks draw with the aux pair cut off, which held a false state (outputs at
+0.15 V). Fixes: a cascoded replica of 3 um width, and no fixed current in it.
+
+## ppp_gm: booster sense inverted; gm moved 0.17 to 0.29% with CM
+Seen in gm_dc. The regulated cascode's booster was non-inverting (the fold node sat at
+1.49 V): moved the diode to the vr side. gm moved with the pair's Vsd through the slope
+factor: the pair was resized from 800/1 to 1400/1 a side, which puts it near the zero of
+that slope at tt and ss_cold (-0.008 / +0.010% at tt), but not at ff_hot (-0.09%).
+
+## ppp_gm: gm below its budget
+gm_dc (tt) gives 124 uS at 12 uA, against >= 140 uS (design review F11): with the well on
+the source the slope factor is about 1.85 here. Not fixed in this cut: 14 uA of tail
+would give about 146 uS. Listed as a miss in docs/review.md.
+
+## ppp_cmfb and ppp_div (helper's first cut)
+- cmfb_ac's PHO-open case was not open: `alter @vphob[dc] = $&vdd` did nothing because
+  vdd is a parameter, not a vector. Fixed by reading v(vdd) after op into a variable.
+- The divider's gain spread was too wide with 1 um units (9.92 to 9.99 over 5 samples):
+  units widened to 4 um x 121.8 um (9.98 to 10.008 over 8 samples).
+- The CMFB's phase margin with PHO open fell to 52 deg with a stiffer cmc (40 uS a
+  stage): wider load and diode and Cg 4 to 6 pF, 57 deg.
+
+## Sequencer and its glue (helper's first cut)
+- vlnggen named the library after the first *.v argument only (a hidden ".so" from .sv
+  sources) and exits 0 on failure: the wrapper is linked in as ppp_seq_cosim.v and make
+  checks that the .so exists.
+- An initialised local variable in an always block of the Icarus bench was static and
+  computed once: declared, then assigned.
+- The post script's step numbering gave a step 7 (caught by its own test): fixed.
+- Yosys's read_verilog -sv does not parse the RTL's unpacked array in a function:
+  read_slang is used.
