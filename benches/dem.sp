@@ -55,12 +55,16 @@ let tp0 = tc2
 let tp1 = tc3
 let tn0 = tc3 + 20u
 let tn1 = tc3 + 140u
-meas tran fbp_v avg v(FB,REF) from=$&tp0 to=$&tp1
-meas tran outp_v avg v(OUT,REF) from=$&tp0 to=$&tp1
-meas tran fbn_v avg v(FB,REF) from=$&tn0 to=$&tn1
-meas tran outn_v avg v(OUT,REF) from=$&tn0 to=$&tn1
-meas tran iinp_a avg i(Vinp) from=$&tp0 to=$&tp1
-meas tran iinn_a avg i(Vinn) from=$&tp0 to=$&tp1
+let vfb = v(FB) - v(REF)
+let vout = v(OUT) - v(REF)
+meas tran fbp_v avg vfb from=$&tp0 to=$&tp1
+meas tran outp_v avg vout from=$&tp0 to=$&tp1
+meas tran fbn_v avg vfb from=$&tn0 to=$&tn1
+meas tran outn_v avg vout from=$&tn0 to=$&tn1
+let ip = i(Vinp)
+let in = i(Vinn)
+meas tran iinp_a avg ip from=$&tp0 to=$&tp1
+meas tran iinn_a avg in from=$&tp0 to=$&tp1
 let iinp = iinp_a*1e9
 let iinn = iinn_a*1e9
 let tc2u = tc2*1e6
