@@ -55,11 +55,13 @@ XDUT VDD 0 DVDD IBIAS INP INN FB FBS REF OUT CLK RST_N TEST TS2 TS1 TS0 SYNC sky
 Cload OUT 0 10p
 
 .save v(FB) v(FBS) v(OUT) v(REF) v(sp) v(sn)
-.options klu
+
+* Sparse, not KLU: with KLU this deck took over 30 minutes (a 40 us slice: not done after
+* 6 minutes, against 87 s with Sparse), while dem gains from KLU.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 495u 0 50n
+tran 20n 495u 0 100n
 let vo = v(OUT) - v(REF)
 let vd = v(sp) - v(sn)
 wrdata held_wave.txt vo v(FB) v(FBS) vd

@@ -3,7 +3,8 @@
 * ibn (into the block) and ibp (out of the block) sources; the outputs are held at
 * vcmx = 1.5 V by ideal sources and the currents read; cmc comes from a behavioural
 * stand-in of the CM loop (ppp_cmfb / ppp_int) that zeroes the outputs' CM current.
-* Figures: gm by .ac at 1 Hz (a linearised, exact small-signal ratio).
+* Figures: gm by .ac at 1 Hz (a linearised, exact small-signal ratio); vos_uv, the main
+* pair's input offset with the aux gates balanced (nonzero only in mismatch samples).
 .param itail=12u vcmx=1.5 vcmaz=0.8
 Vdd vdd 0 {vdd}
 Vbs vbs 0 {vdd}
@@ -49,10 +50,15 @@ echo "v_boost = $&vgb"
 echo "v_vr = $&vvr"
 echo "v_auxtail = $&vat"
 echo "v_ibp = $&vibp"
+* input offset of the main pair (aux gates balanced): the output current at equal gates
+let idiff0 = i(Vop) - i(Von)
+set idiffv = "$&idiff0"
 ac lin 1 1 1
 let gm1 = real(i(Vop)-i(Von))
 let gm_ref_us = gm1*1e6
 echo "gm_ref_us = $&gm_ref_us"
+let vos_uv = -1e6*$idiffv/gm1
+echo "vos_uv = $&vos_uv"
 set gm1v = "$&gm1"
 * --- CM 0 V ---
 alter @Vgp[dc] = 0

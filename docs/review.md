@@ -25,11 +25,12 @@ not built yet says so. A miss stays here as a miss.
 ## Second review of the plan (issue 4)
 
 The cases came from a reading of the plan; each was run where a short simulation could
-show it.
+show it. (The issue asked for them in a new doc/design_review.rst; they are kept here, in
+the project's one review table.)
 
 | case | what was run | result | status |
 |---|---|---|---|
-| 1. Input-pair offsets leave a gain error that DEM does not cancel | not simulated here; the pairs are 2 x 700/1 um a side (1,400 um2). With the kit's g5v0d10v5 matching this puts the offset difference between two stages' pairs well under 1 mV (3 sigma) by estimate only | the suggested budget (<= 1 mV between stages, 3 sigma) is in the plan for the drawn core; the mismatch samples of `dem` carry it into the gain row | not built yet (the drawn core): listed in signoff/pending |
+| 1. Input-pair offsets leave a gain error that DEM does not cancel | `gm_dc` with six mismatch samples at ss_cold (`signoff sim benches/blocks/core.toml gm_dc --corner ss_cold --samples 6`), schematic: vos_uv, one stage's input offset with its aux gates balanced | vos from -2.59 to +1.62 mV over six samples (sigma 1.72 mV): the offset a stage nulls differs between stages by up to about 4 mV, against the suggested 1 mV (3 sigma). The pairs themselves are 1,400 um2 a side; the rest comes from the folding sinks and loads, referred to the input. The case holds for this design | still open, listed in signoff/pending (issue4_case1) |
 | 2. Phase margin measured only at +40 mV | `held` now returns the input to 0 mV, settles, injects again, and prints the lower margin as pm_deg (pm40_deg and pm0_deg both printed); bandwidth stays at full signal | ISSUE2_PM | fixed |
 | 3. The AZ-state CM loop works into two loads, one margin printed | `loops` prints that loop's margin in SHT, in NUL and open, each a row of the project's configuration at >= 50 deg, and the summing-node CMFB with PHO closed and in the dead band | the first cut had about 1 deg in SHT and 19 deg in NUL (block bench); after the fix F2_LOOPS | fixed, kept as rows |
 

@@ -1,0 +1,34 @@
+# Bench times
+
+CPU time of each bench run, on this machine's ngspice 45 (/usr/local/bin/ngspice, the
+machine's own build: no FARM_NGSPICE is set here, so this is taken as the stock build
+that CI runs; not checked against another build). One thread a run. The times are the
+`real` times of single `signoff sim ... --corner C --samples 0` runs (schematic), which
+ran beside four to six other ngspice runs on 8 cores, so they are upper bounds of a
+run alone. Budgets: architecture document, Budgets of the rows, Numerics.
+
+| bench | simulated | run (corner) | time (min) | budget (min) | status |
+|---|---|---|---|---|---|
+| dem | 383 us transient | tt cmtop 0 / tt cmtop 1 / ss_cold / ff_hot | 6.2 / 6.1 / 5.9 / 6.0 | 4 | **missed by about 50%** |
+| held | 495 us transient | tt state 1 / ss_cold / ff_hot | HELD_TIMES | 4 | **missed** |
+| startup | 400 us transient | tt | 5.0 | (none) | |
+| idd | 246 us transient | tt | 7.9 (before the faster clock and KLU) | (none) | |
+| loops | .op and about 10 .ac | tt | 3.1 | (none) | |
+| noise | .op and .noise | tt | 0.2 | (none) | |
+| ls | 4 us transient | ff_hot, VDD 3.0 V | < 0.1 | (none) | |
+| seq_tran (development) | 262 us transient | tt / ss_cold / ff_hot | 4.6 / 4.7 / 4.2 | (none) | |
+| whole `signoff run` | every row | all corners and samples | FULL_TIME | 200 CPU-min (25 min on 8 cores) | FULL_STATUS |
+
+Why dem and held miss: each time point of the whole circuit costs about 2.3 ms of device
+evaluation (about 700 MOS devices with the kit's BSIM4 models: the 23 level shifters and
+24 kit buffers are half of them) and a boundary's switching events force small steps.
+Measured on 40 us of dem at tt, run alone: 57.7 s with a kit buffer on CLK and a PULSE
+clock, 18.7 s without the input buffer (the logic inputs now go straight to the bridges),
+and KLU in place of Sparse cut the rest by about a quarter (28.9 s against 39.4 s, both
+beside other runs). The clock is now a squashed sine (no breakpoints): 1,743 time points
+against 2,842 for the same 40 us. What remains: fewer devices per phase (a buffer shared
+by the phases that switch together is not possible: each phase is its own line), or a
+looser reltol, which the numerics budget forbids without a reltol study.
+
+Runs that made these figures: build/sim/lead_* folders of the session of 2026-12-21
+(not committed).
