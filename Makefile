@@ -40,8 +40,12 @@ demo: setup build
 signoff: setup build
 	signoff run signoff/skylark_trio.toml
 
+BLOCK_BENCHES := bias:bias bias:bias_su core:gm_dc core:az_tran core:az_loops \
+	out:out_loop out:cmfb_ac out:out_hold out:out_idd out:out_held seq:ls_cross seq:seq_tran
+
 blocks: setup build
-	for b in bias; do signoff sim benches/blocks/bias.toml $$b --corner $(CORNER) --out build/sim/blk_$$b; done
+	set -e; for cb in $(BLOCK_BENCHES); do c=$${cb%%:*}; b=$${cb#*:}; \
+	  signoff sim benches/blocks/$$c.toml $$b --corner $(CORNER) -j 1 --out build/sim/blk_$$b; done
 
 clean:
 	rm -rf build

@@ -34,7 +34,42 @@ file; levels `ppp_core` (the block to be drawn), `ppp_analog`, `skylark_trio`.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Figures on the schematic (the leaves' hand-written netlists with junction areas and
+estimated wire loads; nothing is extracted yet, so the rows that the specification states
+on extracted transistors are judged here on the schematic). The dem figures are from
+`signoff run signoff/skylark_trio.toml` of 2026-12-21 (its dem part: 3 corners x 2 input
+common modes x 3 mismatch samples); the others from `signoff sim signoff/skylark_trio.toml
+BENCH --corner C --samples 0` runs of the same day, as named. CI's own `signoff run`
+prints the whole table (build/signoff/skylark_trio/spec/table.md) and its verdict.
+
+| row | limit | worst figure | where | status | run |
+|---|---|---|---|---|---|
+| function_tt: gain over a DEM cycle at typical | 9.9 to 10.1 V/V | 9.987 to 10.019 | tt, both CMs, 3 samples | **met** | signoff run (dem) |
+| function: the same at every corner | 9.9 to 10.1 V/V | 9.986 to 10.032 | ff_hot | met | signoff run (dem) |
+| offset, DEM-cycle average | +/-50 uV | +258 uV (range -191 to +258) | ss_cold, sample 3 | **not met**: pending | signoff run (dem) |
+| gain: FB over input, less one | +/-0.1% | +0.132% | ff_hot, cmtop 0, sample 3 | **not met**: pending | signoff run (dem) |
+| phase margin, held state | >= 50 deg | 84.4 deg (the lower of +40 mV and 0 mV) | ss_cold, state 1 | met in state 1 at tt (85.2), ss_cold, ff_hot (85.2); states 2 to 6: CI's run | signoff sim held |
+| closed-loop bandwidth, held state | >= 40 kHz | 75.8 kHz | ff_hot, state 1 | met in state 1 at tt (80.4), ss_cold (82.0), ff_hot; states 2 to 6: CI's run | signoff sim held |
+| settling to 0.01%, held state | <= 100 us | 20.5 us | ff_hot, state 1 | met in state 1 at tt (18.9), ss_cold (18.2), ff_hot; states 2 to 6: CI's run | signoff sim held |
+| internal loops' phase margin | >= 45 deg | 62.0 deg (ppp_out's own loop) | ss_cold | met at tt (63.0), ss_cold, ff_hot (64.1) | signoff sim loops |
+| project rows: AZ-state CM loop in SHT / NUL / open, CMFB in the dead band (issue 4, case 3) | >= 50 deg | 65.3 deg (SHT) | ff_hot | met at every corner | signoff sim loops |
+| start-up to 1% | <= 500 us | 40.0 us | ss_cold | met at tt (26.7), ss_cold, ff_hot (24.3) | signoff sim startup |
+| supply current | <= 600 uA | 203 uA | tt | met | signoff sim idd |
+| noise (stretch) | <= 40 nV/rtHz | 41.8 nV/rtHz | tt | stretch, gates nothing | signoff sim noise |
+| model agreement | +/-0.02 pp | no figure | | pending: the model is not built | |
+| sequencer bench, reset test, flow | see lock | no figure | | pending: not built | |
+| level shifter at the F8 crossings (project rows) | delay <= 150 ns, skew < 312 ns | 2.7 ns, 2.2 ns | ff_hot at VDD 3.0 V | met | signoff sim ls |
+
+The main job's plot, OUT and FB over the measured +40 mV DEM cycle (schematic, tt, cmtop
+0, no mismatch; `signoff sim signoff/skylark_trio.toml dem --corner tt --samples 0 --at
+cmtop=0`, drawn by python/plot_dem.py): gain 10.002 V/V, offset -0.45 uV. The spikes are
+the boundaries: OUT moves by up to 0.8 mV for about 2 us around each dead band, and FB
+dips while the incoming feedback stage's gates (about 1.5 pF) charge through the divider.
+
+![OUT and FB over a DEM cycle](docs/dem_cycle.png)
+
+What is not met or not built is listed, with figures and reasons, in `signoff/pending`.
+
 
 ## Sign-off
 

@@ -84,3 +84,34 @@ would give about 146 uS. Listed as a miss in docs/review.md.
 - The post script's step numbering gave a step 7 (caught by its own test): fixed.
 - Yosys's read_verilog -sv does not parse the RTL's unpacked array in a function:
   read_slang is used.
+
+## ppp_bias: no start-up from a supply ramp
+Seen in the startup bench (tt): OUT settled 2.6 V above REF and vcmx sat at 0 V. Cause:
+the NMOS cascode bias vbnc takes its current from the PMOS bank, whose reference is sunk
+through a cascode biased by vbnc: a loop with a zero-current state, which the operating
+point of the other benches had hidden (it found the on state) and a ramp from 0 kept.
+Fix: twelve 0.42/20 PMOS in series with their gates on VSS leak a fraction of a uA into
+the vbnc diode; the bias now starts at tt, ss_cold and ff_hot (bias_su block bench) and
+startup settles in 26.7 us at tt.
+
+## dem and idd: the first SYNC edge is at t = 0
+Seen in the first idd figures (tt): the "second" cycle started at 14 ns. Cause: reset
+starts the sequencer in step 1, so SYNC rises at once; the decks counted that as the
+start of cycle 2. Fix: cycles start at SYNC's second and third rises, and dem's input
+switches at 242.5 us, on the third.
+
+## held: KLU made the held transient ten times slower
+Seen in the first whole sign-off run: every held run at tt passed 30 minutes and was cut,
+where a plain run had taken 9. A 40 us slice of held at tt: 87 s with ngspice's Sparse
+solver; with KLU, not finished after 6 minutes. dem, with KLU, ran in about 6 minutes.
+Cause not found (only the deck's loop-break source and its input common mode differ).
+Fix: held runs with Sparse.
+
+## dem with mismatch: an offset of up to 258 uV (open)
+Seen in the sign-off run's dem part: without mismatch the DEM-cycle offset is -0.45 uV
+(tt), but the three mismatch samples give -114 to +179 uV at tt and up to +258 uV at
+ss_cold, the same at both input common modes, so it is not the auto-zero's common mode.
+Not yet found. Suspects, to be separated by block benches with mismatch: a difference in
+the loads' cmc between auto-zero (cmi, from ppp_int's replica) and amplification (cmx,
+from ppp_cmfb), which load mismatch turns into a differential current that no auto-zero
+sees; and switch charge that differs between stages. The offset row stays pending.
