@@ -1,0 +1,85 @@
+"""Tests of the held bench's post script (python/held_post.py) on a synthetic held run with
+known settling, loop and bandwidth, and on missing or garbled waveform files."""
+import math
+
+import numpy as np
+import pytest
+
+import held_post as hp
+from ppp_meas import MeasureError
+from test_ppp_meas import _analytic, _inject
+
+K, P = 2 * math.pi * 80e3, 2 * math.pi * 400e3   # loop T = K / (s (1 + s/P))
+TAU_SETTLE = 4e-6                                   # settling after entry
+FC = 90e3                                           # closed-loop bandwidth
+
+
+def synthetic_run(dt=5e-9, k40=K, k0=K):
+    t = np.arange(0.0, hp.T_END + 1e-6, dt)
+    # OUT-REF: -0.4 V, then +0.4 V with a first-order settle at T_ENTER, a 10 mV first-order
+    # step at T_BW, back to 0 at T_ZERO
+    vo = np.full_like(t, -0.4)
+    a = t >= hp.T_ENTER
+    vo[a] = 0.4 - 0.8 * np.exp(-(t[a] - hp.T_ENTER) / TAU_SETTLE)
+    tau_bw = 1 / (2 * math.pi * FC)
+    b = t >= hp.T_BW
+    vo[b] += 0.01 * (1 - np.exp(-(t[b] - hp.T_BW) / tau_bw))
+    z = t >= hp.T_ZERO
+    vo[z] = 0.41 * np.exp(-(t[z] - hp.T_ZERO) / TAU_SETTLE)
+    vin = np.where(t >= hp.T_BW, 0.041, 0.04)
+    # injection responses: a 0.5 mV step at T_INJ, and back at T_INJ2
+    fb = np.full_like(t, 1.04)
+    fbs = fb.copy()
+    for t0, sgn, k in ((hp.T_INJ, 1.0, k40), (hp.T_INJ2, -1.0, k0)):
+        ti, fwd, ret = _inject(k, P, t_end=hp.WIN + 2e-6, dt=dt)
+        sel = t >= t0
+        n = min(sel.sum(), ti.size)
+        idx = np.nonzero(sel)[0][:n]
+        fb[idx] += sgn * 0.5e-3 * ret[:n]
+        fbs[idx] += sgn * 0.5e-3 * fwd[:n]
+        # after the response window the step stays
+        rest = np.nonzero(sel)[0][n:]
+        fb[rest] += sgn * 0.5e-3 * ret[n - 1]
+        fbs[rest] += sgn * 0.5e-3 * fwd[n - 1]
+    return t, vo, fb, fbs, vin
+
+
+def test_measure_known_run():
+    res = hp.measure(*synthetic_run())
+    assert res["settle_us"] == pytest.approx(TAU_SETTLE * math.log(0.8 / hp.BAND) * 1e6, abs=0.05)
+    pm_ref, fu_ref = _analytic(K, P)
+    assert res["pm40_deg"] == pytest.approx(pm_ref, abs=3.0)
+    assert res["pm0_deg"] == pytest.approx(pm_ref, abs=3.0)
+    assert res["pm_deg"] == min(res["pm40_deg"], res["pm0_deg"])
+    assert res["ugf_khz"] == pytest.approx(fu_ref / 1e3, rel=0.08)
+    assert res["bw_khz"] == pytest.approx(FC / 1e3, rel=0.1)
+
+
+def test_measure_refuses_short_run():
+    t, vo, fb, fbs, vin = synthetic_run(dt=20e-9)
+    keep = t < hp.T_ZERO
+    with pytest.raises(MeasureError):
+        hp.measure(t[keep], vo[keep], fb[keep], fbs[keep], vin[keep])
+
+
+def test_load_refuses_missing_and_garbled(tmp_path):
+    with pytest.raises(MeasureError):
+        hp.load(str(tmp_path / "none.txt"))
+    bad = tmp_path / "bad.txt"
+    bad.write_text("time vo fb fbs vd\n0 1 2 3\n1 x 2 3 4\n")
+    with pytest.raises(MeasureError):
+        hp.load(str(bad))
+    short = tmp_path / "short.txt"
+    short.write_text("time vo fb fbs vd\n" + "".join(f"{i} 0 0 0 0\n" for i in range(10)))
+    with pytest.raises(MeasureError):
+        hp.load(str(short))
+
+
+@pytest.mark.parametrize("k40,k0", [(K, 2.5 * K), (2.5 * K, K)])
+def test_pm_is_the_lower_of_the_two_windows(k40, k0):
+    res = hp.measure(*synthetic_run(k40=k40, k0=k0))
+    pm40_ref, _ = _analytic(k40, P)
+    pm0_ref, _ = _analytic(k0, P)
+    assert res["pm40_deg"] == pytest.approx(pm40_ref, abs=3.0)
+    assert res["pm0_deg"] == pytest.approx(pm0_ref, abs=3.0)
+    assert res["pm_deg"] == pytest.approx(min(pm40_ref, pm0_ref), abs=3.0)
