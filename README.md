@@ -35,30 +35,34 @@ file; levels `ppp_core` (the block to be drawn), `ppp_analog`, `skylark_trio`.
 ## Results
 
 Figures on the schematic (the leaves' hand-written netlists with junction areas and
-estimated wire loads; nothing is extracted yet, so the rows that the specification states
-on extracted transistors are judged here on the schematic). The dem figures are from
-`signoff run signoff/skylark_trio.toml` of 2026-12-21 (its dem part: 3 corners x 2 input
-common modes x 3 mismatch samples); the others from `signoff sim signoff/skylark_trio.toml
-BENCH --corner C --samples 0` runs of the same day, as named. CI's own `signoff run`
-prints the whole table (build/signoff/skylark_trio/spec/table.md) and its verdict.
+estimated wire loads). Nothing is extracted yet, so the rows that the specification
+states on extracted transistors are judged here on the schematic. Every figure below is
+from the whole `signoff run signoff/skylark_trio.toml` that `.ci/run` made on a clean
+clone on 2026-12-21 (verdict SIGNOFF OPEN; its table is build/signoff/skylark_trio/spec/
+table.md), over the three locked corners, both input common modes and three mismatch
+samples where the row asks for them.
 
-| row | limit | worst figure | where | status | run |
-|---|---|---|---|---|---|
-| function_tt: gain over a DEM cycle at typical | 9.9 to 10.1 V/V | 9.987 to 10.019 | tt, both CMs, 3 samples | **met** | signoff run (dem) |
-| function: the same at every corner | 9.9 to 10.1 V/V | 9.986 to 10.032 | ff_hot | met | signoff run (dem) |
-| offset, DEM-cycle average | +/-50 uV | +258 uV (range -191 to +258) | ss_cold, sample 3 | **not met**: pending | signoff run (dem) |
-| gain: FB over input, less one | +/-0.1% | +0.132% | ff_hot, cmtop 0, sample 3 | **not met**: pending | signoff run (dem) |
-| phase margin, held state | >= 50 deg | 84.4 deg (the lower of +40 mV and 0 mV) | ss_cold, state 1 | met in state 1 at tt (85.2), ss_cold, ff_hot (85.2); states 2 to 6: CI's run | signoff sim held |
-| closed-loop bandwidth, held state | >= 40 kHz | 75.8 kHz | ff_hot, state 1 | met in state 1 at tt (80.4), ss_cold (82.0), ff_hot; states 2 to 6: CI's run | signoff sim held |
-| settling to 0.01%, held state | <= 100 us | 20.5 us | ff_hot, state 1 | met in state 1 at tt (18.9), ss_cold (18.2), ff_hot; states 2 to 6: CI's run | signoff sim held |
-| internal loops' phase margin | >= 45 deg | 62.0 deg (ppp_out's own loop) | ss_cold | met at tt (63.0), ss_cold, ff_hot (64.1) | signoff sim loops |
-| project rows: AZ-state CM loop in SHT / NUL / open, CMFB in the dead band (issue 4, case 3) | >= 50 deg | 65.3 deg (SHT) | ff_hot | met at every corner | signoff sim loops |
-| start-up to 1% | <= 500 us | 40.0 us | ss_cold | met at tt (26.7), ss_cold, ff_hot (24.3) | signoff sim startup |
-| supply current | <= 600 uA | 203 uA | tt | met | signoff sim idd |
-| noise (stretch) | <= 40 nV/rtHz | 41.8 nV/rtHz | tt | stretch, gates nothing | signoff sim noise |
-| model agreement | +/-0.02 pp | no figure | | pending: the model is not built | |
-| sequencer bench, reset test, flow | see lock | no figure | | pending: not built | |
-| level shifter at the F8 crossings (project rows) | delay <= 150 ns, skew < 312 ns | 2.7 ns, 2.2 ns | ff_hot at VDD 3.0 V | met | signoff sim ls |
+| row | limit | worst figure | where | status |
+|---|---|---|---|---|
+| function_tt: gain over a DEM cycle at typical | 9.9 to 10.1 V/V | 9.987 to 10.019 | tt, both CMs, 3 samples | **met** |
+| function: the same at every corner | 9.9 to 10.1 V/V | 9.987 to 10.032 | ff_hot cmtop 0 | met |
+| offset, DEM-cycle average | +/-50 uV | +258 uV (-191 to +258) | ss_cold cmtop 0, sample 3 | **not met**: pending |
+| gain: FB over input, less one | +/-0.1% | +0.132% (-0.040 to +0.132) | ff_hot cmtop 0, sample 3 | **not met**: pending |
+| phase margin, each held state | >= 50 deg | 84.4 deg | ss_cold state 2 | met |
+| closed-loop bandwidth, each held state | >= 40 kHz | 75.8 kHz | ff_hot state 1 | met |
+| settling to 0.01%, each held state | <= 100 us | 21.8 us (18.2 to 21.8) | ff_hot | met |
+| internal loops' phase margin | >= 45 deg | 62.0 deg (ppp_out's own loop) | ss_cold | met |
+| start-up to 1% | <= 500 us | 40.0 us | ss_cold | met |
+| supply current | <= 600 uA | 207 uA | tt | met |
+| noise (stretch) | <= 40 nV/rtHz | 57.9 nV/rtHz (36.3 at best) | ff_hot | missed, stretch: gates nothing |
+| model agreement | +/-0.02 pp | not measured | | pending: the model is not built |
+| sequencer bench, reset test, flow (six rows) | see the lock | not measured | | pending: not built |
+| project rows: level shifter at the F8 crossings | delay <= 150 ns, skew <= 312 ns | 2.97 ns, 2.28 ns | ss_cold at VDD 3.0 V | met |
+| project rows: AZ-state CM loop in SHT / NUL / open, CMFB in the dead band (issue 4, case 3) | >= 50 deg | 65.2 deg (open) | ff_hot | met |
+
+The held bench's operating point converges only by ngspice's transient fallback (signoff
+notes it): the holding integrators have no DC point (design review F9), and the transient
+from the running sequence, not that point, sets the state that the figures measure.
 
 The main job's plot, OUT and FB over the measured +40 mV DEM cycle (schematic, tt, cmtop
 0, no mismatch; `signoff sim signoff/skylark_trio.toml dem --corner tt --samples 0 --at

@@ -10,14 +10,14 @@ run alone. Budgets: architecture document, Budgets of the rows, Numerics.
 | bench | simulated | run (corner) | time (min) | budget (min) | status |
 |---|---|---|---|---|---|
 | dem | 383 us transient | tt cmtop 0 / tt cmtop 1 / ss_cold / ff_hot | 6.2 / 6.1 / 5.9 / 6.0 | 4 | **missed by about 50%** |
-| held | 495 us transient | tt state 1 (Sparse, max step 50 ns, beside 4 runs) | 8.8 | 4 | **missed by about 120%**; with KLU it passed 30 min in the sign-off run (docs/failures.md), so it runs with Sparse |
+| held | 495 us transient | tt state 1 (Sparse, max step 50 ns, beside 4 runs) / CI's run (Sparse, 100 ns, 8 runs side by side) | 8.8 / about 8 to 10 | 4 | **missed by about 120%**; with KLU it passed 30 min in the sign-off run (docs/failures.md), so it runs with Sparse |
 | startup | 400 us transient | tt | 5.0 | (none) | |
 | idd | 246 us transient | tt | 7.9 (before the faster clock and KLU) | (none) | |
 | loops | .op and about 10 .ac | tt | 3.1 | (none) | |
 | noise | .op and .noise | tt | 0.2 | (none) | |
 | ls | 4 us transient | ff_hot, VDD 3.0 V | < 0.1 | (none) | |
 | seq_tran (development) | 262 us transient | tt / ss_cold / ff_hot | 4.6 / 4.7 / 4.2 | (none) | |
-| whole `signoff run` | every row | all corners and samples | FULL_TIME | 200 CPU-min (25 min on 8 cores) | FULL_STATUS |
+| whole `signoff run` | every row | all corners and samples | 53.4 min on 8 cores (3,205 s for the spec check), 318 CPU-min for the whole .ci/run | 200 CPU-min (25 min on 8 cores) | **missed**: 59% over in CPU, about twice the wall time |
 
 Why dem and held miss: each time point of the whole circuit costs about 2.3 ms of device
 evaluation (about 700 MOS devices with the kit's BSIM4 models: the 23 level shifters and
@@ -30,5 +30,7 @@ against 2,842 for the same 40 us. What remains: fewer devices per phase (a buffe
 by the phases that switch together is not possible: each phase is its own line), or a
 looser reltol, which the numerics budget forbids without a reltol study.
 
-Runs that made these figures: build/sim/lead_* folders of the session of 2026-12-21
-(not committed).
+Runs that made these figures: build/sim/lead_* folders of the session of 2026-12-21 and
+the clean-clone `.ci/run` of the same day (55 min wall, 318 CPU-min; not committed). On a
+2-core machine the same run would take about 2.7 hours, over CI's 2 hours: the bench
+times above must come down before the project can move to such a machine.
