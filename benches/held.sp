@@ -23,7 +23,6 @@
 .param tbw = 295u
 .param tzero = 355u
 .param tinj2 = 435u
-.param tend = 495u
 .param b2 = {floor(state/4)}
 .param b1 = {floor(state/2) - 2*floor(state/4)}
 .param b0 = {state - 2*floor(state/2)}
