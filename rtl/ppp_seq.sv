@@ -16,15 +16,21 @@
 // h is the half-tick index inside a step; h0 is the step's first edge. For each stage
 // whose role changes at a boundary (old -> new):
 //   h0  PHO opens.
-//   h1  PHD closes. The stage's old gate switch opens; an old AZ stage's SHT/NUL open.
-//   h2  old working role: AMP opens. New AZ role: SHT closes. The new gate switch
+//   h1  PHD closes. The stage's old gate switch opens. Old working role: SHT closes.
+//       Old AZ role: NUL opens (if a held state left it closed).
+//   h2  old working role: AMP opens. Old AZ role: SHT closes. The new gate switch
 //       closes (IN for input, FBK for feedback, AZF for AZF, IN for AZI: F5).
-//   h3  new working role: AMP closes.
+//   h3  new working role: AMP closes and SHT opens (X1-X2 are shorted by PHD then).
 //   h4  PHD opens. New AZI role: IN opens.
 //   h5  PHO closes. New AZI role: AZI closes.
-// The step's AZ stage: SHT opens at h6 (SHT lasts h2..h5, 1.25 us), NUL closes at h7
+// The step's AZ stage: SHT opens at h6 (SHT lasts h1..h5 in rotation, 1.5625 us), NUL closes at h7
 // and opens at h61 (16.9 us, and 3 half ticks before the next boundary).
 // Dead band (PHO open) h0..h4: 5 half ticks = 1.5625 us.
+// A stage's outputs reach X1/X2 through AMP and then IN (straight) or FBK (crossed) in
+// ppp_sw, so a leaving stage is off X from h1, when its gate switch opens. SHT holds its
+// outputs together from then until they join X again (h3) or its NUL closes (h7): a stage
+// whose gates see a signal is never left with its outputs open, where its differential
+// current would drive them to a rail.
 //
 // Reset (rst_n low, asynchronous): at once step 1 with stage C in SHT (A IN+AMP,
 // B FBK+AMP, C AZF+SHT, PHO closed, PHD open). The release is synchronised (two
@@ -149,11 +155,12 @@ module ppp_seq (
                         6'd1: begin
                             st[k][B_IN] = 1'b0; st[k][B_FBK] = 1'b0;
                             st[k][B_AZI] = 1'b0; st[k][B_AZF] = 1'b0;
-                            if (ro[1]) begin st[k][B_SHT] = 1'b0; st[k][B_NUL] = 1'b0; end
+                            st[k][B_NUL] = 1'b0;
+                            if (!ro[1]) st[k][B_SHT] = 1'b1;
                         end
                         6'd2: begin
                             if (!ro[1]) st[k][B_AMP] = 1'b0;
-                            if (rn[1]) st[k][B_SHT] = 1'b1;
+                            if (ro[1]) st[k][B_SHT] = 1'b1;
                             case (rn)
                                 R_IN:    st[k][B_IN]  = 1'b1;
                                 R_FB:    st[k][B_FBK] = 1'b1;
@@ -161,7 +168,7 @@ module ppp_seq (
                                 default: st[k][B_IN]  = 1'b1;   // AZI passes through IN (F5)
                             endcase
                         end
-                        6'd3: if (!rn[1]) st[k][B_AMP] = 1'b1;
+                        6'd3: if (!rn[1]) begin st[k][B_AMP] = 1'b1; st[k][B_SHT] = 1'b0; end
                         6'd4: if (rn == R_AZI) st[k][B_IN] = 1'b0;
                         6'd5: if (rn == R_AZI) st[k][B_AZI] = 1'b1;
                         default: ;

@@ -2,9 +2,11 @@
 // against the model). It runs reset, two rotating cycles, a held state entered in the
 // middle of a step, a change of held state, and the release, and checks:
 //   - the roles of every step at mid-step against the architecture's table, and SYNC;
-//   - at most one gate switch of a stage closed, never AMP with SHT or NUL;
-//   - no two break partners change at the same half tick;
-//   - dead band (PHO open) 1.5625 us, SHT >= 1.2 us, NUL >= 14 us in rotation, NUL open
+//   - at most one gate switch of a stage closed; never AMP with NUL; never a stage's
+//     outputs on X1/X2 (AMP with IN or FBK, ppp_sw) while its SHT is closed;
+//   - no two break partners change at the same half tick, but for a stage's AMP closing
+//     with its SHT opening, which is allowed only while PHD shorts X1-X2;
+//   - dead band (PHO open) 1.5625 us, an AZ stage's SHT >= 1.2 us, NUL >= 14 us in rotation, NUL open
 //     >= 1 tick before the next boundary;
 //   - the reset configuration at once, and the held configuration.
 // It prints "failures = N" and "checks = M" and ends with $fatal on any failure.
@@ -69,12 +71,16 @@ module ppp_seq_tb;
                 s = stg(v, k);
                 c = stg(d, k);
                 check($countones(s[6:3]) <= 1, $sformatf("stage %0d: two gate switches", k));
-                check(!(s[2] && (s[1] || s[0])), $sformatf("stage %0d: AMP with SHT/NUL", k));
+                check(!(s[2] && s[0]), $sformatf("stage %0d: AMP with NUL", k));
+                check(!(s[2] && (s[6] || s[5]) && s[1]), $sformatf("stage %0d: outputs on X with SHT", k));
+                check(!(c[2] && c[1]) || v[21], $sformatf("stage %0d: AMP and SHT moved at once without PHD", k));
                 check(!(s[1] && s[0]), $sformatf("stage %0d: SHT with NUL", k));
                 check($countones(c[6:3]) <= 1, $sformatf("stage %0d: two gate switches moved at once", k));
                 check(!(c[0] && (c[2] || c[1])), $sformatf("stage %0d: NUL moved with a partner", k));
                 if (c[1] && s[1]) sht_rise[k] = $realtime;
-                if (c[1] && !s[1] && rotating) min_sht = ($realtime - sht_rise[k] < min_sht) ? $realtime - sht_rise[k] : min_sht;
+                // the AZ stage's SHT, before its NUL (a stage entering a working role
+                // also shorts its outputs from h2 to h3, which is not that pulse)
+                if (c[1] && !s[1] && rotating && (s[4] || s[3])) min_sht = ($realtime - sht_rise[k] < min_sht) ? $realtime - sht_rise[k] : min_sht;
                 if (c[0] && s[0]) nul_rise[k] = $realtime;
                 if (c[0] && !s[0]) begin
                     nul_fall[k] = $realtime;

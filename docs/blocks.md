@@ -36,7 +36,7 @@ Its input vector, most significant bit first (6 bits): clk rst_n test ts2 ts1 ts
 | cell | ports | sense |
 |---|---|---|
 | ppp_gm | VDD VSS gp gn tail op on cmc azp azn ibn ibp | v(gp)-v(gn) up: v(op)-v(on) up (current into op). v(azp)-v(azn) up: v(op)-v(on) up. cmc up: CM of op/on down. tail: the input pair's common source and n-well, fed 12 uA by ppp_bias. |
-| ppp_sw | VDD VSS inp inn fb ref gp gn op on xp xn ip in cmc cmx cmi, then in_h in_hb fbk_h fbk_hb azi_h azi_hb azf_h azf_hb amp_h amp_hb sht_h sht_hb nul_h nul_hb | IN: gp-inp, gn-inn. FBK: gp-ref, gn-fb. AZI: gp-inn, gn-inn. AZF: gp-ref, gn-ref. AMP: op-xp, on-xn, cmc-cmx. not AMP: cmc-cmi. SHT: op-on. NUL: op-ip, on-in. |
+| ppp_sw | VDD VSS inp inn fb ref gp gn op on xp xn ip in cmc cmx cmi, then in_h in_hb fbk_h fbk_hb azi_h azi_hb azf_h azf_hb amp_h amp_hb sht_h sht_hb nul_h nul_hb | IN: gp-inp, gn-inn. FBK: gp-fb, gn-ref. AZI: gp-inn, gn-inn. AZF: gp-ref, gn-ref. AMP: op-mp, on-mn, cmc-cmx; then IN: mp-xp, mn-xn (straight), FBK: mp-xn, mn-xp (crossed). not AMP: cmc-cmi. SHT: op-on. NUL: op-ip, on-in. |
 | ppp_int | VDD VSS ip in azp azn sop son cmi vcmx vcmaz ibn ibp | Miller integrator: current into ip drives azp down, into in drives azn down; output CM held at vcmaz. CM sense of sop/son (the stage's op/on) drives cmi so that their CM sits at vcmx (CM high: cmi up). |
 | ppp_cmfb | VDD VSS xp xn vcmx cmx ibn ibp | CM of xp/xn above vcmx: cmx up. Drives the cmc of the two working stages. |
 | ppp_out | VDD VSS xp xn out pho_h pho_hb phd_h phd_hb ibn ibp | PHO: its inputs (the Miller nodes) to xp/xn; PHD: xp-xn. v(xp)-v(xn) up: OUT up. |
@@ -44,9 +44,15 @@ Its input vector, most significant bit first (6 bits): clk rst_n test ts2 ts1 ts
 | ppp_ls | DVDD VDD VSS a y yb | a (1.8 V logic) high: y at VDD, yb at VSS. |
 | ppp_bias | see spice/ppp_bias.spice | IBIAS in; tails, ibn/ibp lines, vcmx, vcmaz out. |
 
-Loop sense: the input stage takes (gp, gn) = (INP, INN), the feedback stage (REF, FB), so
-the summed current is gm(INP-INN) + gm(REF-FB); ppp_out makes OUT rise with X1-X2, and
-the divider closes the loop with FB-REF = (OUT-REF)/10, so FB-REF = INP-INN.
+Loop sense: the input stage takes (gp, gn) = (INP, INN) with its outputs straight, the
+feedback stage (FB, REF) with its outputs crossed, so the summed current into X1 is
+gm(INP-INN) - gm(FB-REF); ppp_out makes OUT rise with X1-X2, and the divider closes the
+loop with FB-REF = (OUT-REF)/10, so FB-REF = INP-INN. A stage's own error (its residual
+offset after auto-zero, or a residual output current) enters with one sign in the input
+role and the other in the feedback role; each stage takes each role for two steps of the
+cycle, so the cycle's average cancels it (to the difference between its two auto-zeros).
+The first cut had the feedback stage straight with its gates swapped (REF, FB): its
+residual then added to the input stage's in every step (docs/failures.md).
 
 ## Levels
 

@@ -107,11 +107,22 @@ solver; with KLU, not finished after 6 minutes. dem, with KLU, ran in about 6 mi
 Cause not found (only the deck's loop-break source and its input common mode differ).
 Fix: held runs with Sparse.
 
-## dem with mismatch: an offset of up to 258 uV (open)
-Seen in the sign-off run's dem part: without mismatch the DEM-cycle offset is -0.45 uV
-(tt), but the three mismatch samples give -114 to +179 uV at tt and up to +258 uV at
-ss_cold, the same at both input common modes, so it is not the auto-zero's common mode.
-Not yet found. Suspects, to be separated by block benches with mismatch: a difference in
-the loads' cmc between auto-zero (cmi, from ppp_int's replica) and amplification (cmx,
-from ppp_cmfb), which load mismatch turns into a differential current that no auto-zero
-sees; and switch charge that differs between stages. The offset row stays pending.
+## dem with mismatch: an offset of up to 258 uV (found and fixed)
+Seen in the sign-off run's dem part: without mismatch the DEM-cycle offset was -0.45 uV
+(tt), but the three mismatch samples gave -114 to +179 uV at tt and up to +258 uV at
+ss_cold, the same at both input common modes.
+Found (second attempt, session of 2026-12-22): FB-REF step by step over the measured
+cycles of tt sample 3 (+179 uV) gave a half-sum of 128 to 243 uV in every step, equal in
+steps 1 and 4, 2 and 5, 3 and 6: it depended on which two stages worked, not on which was
+the input. Copies of that run with mismatch switched off inside one leaf (read on FB):
++177.5 uV with every leaf's mismatch; -0.9 uV with ppp_gm's off; within 0.5 uV of +177.5
+with ppp_out's, ppp_cmfb's, ppp_int's or ppp_sw's off (the copies for ppp_bias, ppp_div
+and ppp_ls were stopped unfinished once the cause was plain). Cause: ppp_sw's FBK put
+the feedback stage's gates the wrong way round (REF on gp, FB on gn) with its outputs
+straight, so a stage's residual after auto-zero (its pair offset over the auto-zero loop
+gain, with the folding sinks and loads) entered the loop with the same sign in both roles
+and the DEM cycle added the two working stages' residuals instead of cancelling them.
+Fix: FBK takes FB to gp and REF to gn, and behind AMP the outputs go straight on IN and
+crossed on FBK; the sequencer closes a leaving stage's SHT at h1, when its gate switch
+opens, so that its outputs never float. Same run and sample: -0.60 to +0.55 uV over the
+three tt samples (cmtop 0), gain within 0.02%.
