@@ -26,11 +26,8 @@ Vinn sn sni 0
 Rsp spi INP 1k
 Rsn sni INN 1k
 * logic
-* CLK 1.6 MHz: a squashed sine (edges about 30 ns, 10 to 90%) through 1 kOhm. A PULSE
-* source's corners are breakpoints, and restarting the step at 6,000 of them a run cost
-* about a quarter of the transient's time.
-Bclk clk0 0 v = {dvdd}*0.5*(1 + tanh(12*sin(2*3.141592653589793*1.6e6*time)))
-Rclk clk0 CLK 1k
+* CLK 1.6 MHz through 1 kOhm
+.include benches/lib/clock.spice
 Vrst rst0 0 pwl(0 0 2u 0 2.02u {dvdd})
 Rrst rst0 RST_N 1k
 Vtest TEST 0 0

@@ -16,11 +16,8 @@ Vsp sp 0 pwl(0 0 10u 1.02)
 Vsn sn 0 pwl(0 0 10u 0.98)
 Rsp sp INP 1k
 Rsn sn INN 1k
-* CLK 1.6 MHz: a squashed sine (edges about 30 ns, 10 to 90%) through 1 kOhm. A PULSE
-* source's corners are breakpoints, and restarting the step at 6,000 of them a run cost
-* about a quarter of the transient's time.
-Bclk clk0 0 v = {dvdd}*0.5*(1 + tanh(12*sin(2*3.141592653589793*1.6e6*time)))
-Rclk clk0 CLK 1k
+* CLK 1.6 MHz through 1 kOhm
+.include benches/lib/clock.spice
 Vrst rst0 0 pwl(0 0 12u 0 12.02u {dvdd})
 Rrst rst0 RST_N 1k
 Vtest TEST 0 0

@@ -6,14 +6,20 @@ ngspice log run.log beside it for the run's time. Prints "name = number" lines:
 
   dead_band_us      longest time PHO is open at a boundary (PHO falls to PHO rises)
   min_dead_band_us  shortest such time
-  min_sht_us        shortest complete SHT pulse of any stage
+  min_sht_us        shortest complete SHT pulse of an auto-zero stage (one that ends with
+                    AZI or AZF closed; a stage entering a working role also shorts its
+                    outputs for a half tick, which is not that pulse)
   min_nul_us        shortest complete NUL pulse of any stage
   min_nul_gap_us    shortest time from a NUL opening to the next PHO opening
   steps             steps checked at mid-step (10 us after the boundary's PHO opening)
   seq_errors        phase levels (23 phases and SYNC) at mid-step that differ from the
                     architecture's table, counted bit by bit
-  overlap_errors    times two gate switches of one stage, or AMP with SHT or NUL, or
-                    SHT with NUL, are closed at once
+  overlap_errors    times two gate switches of one stage, or AMP with NUL, or SHT with
+                    NUL, are closed at once, or SHT with the stage's outputs on X1/X2 (AMP
+                    with IN or FBK, ppp_sw) outside the dead band. Inside it (PHO open) the
+                    output stage holds OUT and PHD shorts X1-X2, and a stage joining X at h3
+                    releases its SHT in the same half tick (rtl/ppp_seq.sv): the edges' skew
+                    may overlap there, which shorts nothing that PHD does not
   run_s             ngspice's total analysis time (from run.log, when it is there)
 
 Levels: a 5 V phase is closed above VDD/2 (VDD read from the v(vdd) column), SYNC is
@@ -86,7 +92,14 @@ def analyse(names, rows, dvdd=1.8):
     if len(pho_fall) < 2:
         raise ValueError("fewer than two boundaries (PHO never opened twice)")
     dead = [r - f for f in pho_fall for r in pho_rise[pho_rise > f][:1]]
-    sht = [d for s in "abc" for d in pulses(t, columns[f"sht_{s}"], vth)]
+    sht = []
+    for s in "abc":
+        rise, fall = edges(t, columns[f"sht_{s}"], vth)
+        for r in rise:
+            for f in fall[fall > r][:1]:
+                i = min(int(np.searchsorted(t, f)), len(t) - 1)
+                if level[f"azi_{s}"][i] or level[f"azf_{s}"][i]:
+                    sht.append(f - r)
     nul = [d for s in "abc" for d in pulses(t, columns[f"nul_{s}"], vth)]
     gaps = [f - n for s in "abc" for n in edges(t, columns[f"nul_{s}"], vth)[1] for f in pho_fall[pho_fall > n][:1]]
 
@@ -105,11 +118,12 @@ def analyse(names, rows, dvdd=1.8):
     for s in "abc":
         gates = sum(level[f"{p}_{s}"].astype(int) for p in ("in", "fbk", "azi", "azf"))
         amp, sh, nu = level[f"amp_{s}"], level[f"sht_{s}"], level[f"nul_{s}"]
-        bad |= (gates > 1) | (amp & (sh | nu)) | (sh & nu)
+        joined = amp & (level[f"in_{s}"] | level[f"fbk_{s}"])
+        bad |= (gates > 1) | (amp & nu) | (joined & sh & level["pho"]) | (sh & nu)
     overlaps = int(np.count_nonzero(bad[1:] & ~bad[:-1]) + bad[0])
 
     if not (dead and sht and nul and gaps):
-        raise ValueError("no complete dead band, SHT pulse, NUL pulse or NUL-to-boundary gap")
+        raise ValueError("no complete dead band, auto-zero SHT pulse, NUL pulse or NUL-to-boundary gap")
     return {"dead_band_us": max(dead) * 1e6, "min_dead_band_us": min(dead) * 1e6,
             "min_sht_us": min(sht) * 1e6, "min_nul_us": min(nul) * 1e6,
             "min_nul_gap_us": min(gaps) * 1e6,

@@ -30,16 +30,19 @@ def sequence(steps=13):
             ro, rn = post.ROLES[prev][k], post.ROLES[cur][k]
             if prev != cur and ro != rn:
                 if h == 1:
-                    for p in ("in", "fbk", "azi", "azf", "sht", "nul"):
+                    for p in ("in", "fbk", "azi", "azf", "nul"):
                         state[f"{p}_{s}"] = 0
+                    if ro in ("in", "fb"):
+                        state[f"sht_{s}"] = 1
                 if h == 2:
                     if ro in ("in", "fb"):
                         state[f"amp_{s}"] = 0
-                    if rn in ("azf", "azi"):
+                    else:
                         state[f"sht_{s}"] = 1
                     state[f"{ROLE_GATE[rn]}_{s}"] = 1
                 if h == 3 and rn in ("in", "fb"):
                     state[f"amp_{s}"] = 1
+                    state[f"sht_{s}"] = 0
                 if h == 4 and rn == "azi":
                     state[f"in_{s}"] = 0
                 if h == 5 and rn == "azi":
@@ -68,7 +71,7 @@ def test_known_sequence():
     figures = post.analyse(*record(sequence()))
     assert figures["dead_band_us"] == pytest.approx(1.5625, abs=0.005)
     assert figures["min_dead_band_us"] == pytest.approx(1.5625, abs=0.005)
-    assert figures["min_sht_us"] == pytest.approx(1.25, abs=0.005)
+    assert figures["min_sht_us"] == pytest.approx(5 * HALF * 1e6, abs=0.005)
     assert figures["min_nul_us"] == pytest.approx(54 * HALF * 1e6, abs=0.005)
     assert figures["min_nul_gap_us"] == pytest.approx(3 * HALF * 1e6, abs=0.005)
     assert figures["steps"] == 13
@@ -87,6 +90,44 @@ def test_overlap_is_caught():
     for row in rows[100:110]:
         row["nul_b"] = row["amp_b"] = 1
     assert post.analyse(*record(rows))["overlap_errors"] >= 1
+
+
+def test_sht_with_outputs_on_x_is_caught():
+    """Stage a (input in step 1) with its SHT closed in mid-step, PHO closed."""
+    rows = sequence()
+    assert all(row["pho"] and row["amp_a"] and row["in_a"] for row in rows[20:30])
+    for row in rows[20:30]:
+        row["sht_a"] = 1
+    assert post.analyse(*record(rows))["overlap_errors"] == 1
+
+
+def test_sht_with_outputs_on_x_in_the_dead_band_is_allowed():
+    """The same overlap at a boundary, while PHO is open, is the h3 skew: not counted."""
+    rows = sequence()
+    k = next(i for i, row in enumerate(rows) if not row["pho"] and row["amp_b"] and row["fbk_b"])
+    rows[k]["sht_b"] = 1
+    assert post.analyse(*record(rows))["overlap_errors"] == 0
+    rows = sequence()
+    rows[k - 30]["sht_b"] = 1          # mid-step: counted
+    assert post.analyse(*record(rows))["overlap_errors"] == 1
+
+
+def test_sht_beside_amp_alone_is_not_an_overlap():
+    """SHT with AMP while IN and FBK are open leaves the outputs off X: the sequence's
+    own h1 (test_known_sequence) has it at every boundary, and counts no overlap."""
+    rows = sequence()
+    assert any(r["sht_a"] and r["amp_a"] and not (r["in_a"] or r["fbk_a"]) for r in rows)
+    assert post.analyse(*record(rows))["overlap_errors"] == 0
+
+
+def test_short_az_sht_is_measured():
+    """An AZ stage's SHT cut to two half ticks gives min_sht_us of 2 half ticks."""
+    rows = sequence()
+    k = next(i for i, row in enumerate(rows) if row["sht_a"] and row["azf_a"])
+    assert rows[k - 1]["sht_a"] and not rows[k - 2]["sht_a"]   # closed from the row before
+    for row in rows[k + 1:k + 8]:
+        row["sht_a"] = 0
+    assert post.analyse(*record(rows))["min_sht_us"] == pytest.approx(2 * HALF * 1e6, abs=0.005)
 
 
 def test_dead_band_scales_with_time():

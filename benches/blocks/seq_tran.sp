@@ -10,10 +10,10 @@ seq_tran: skylark_trio's sequencer rotating, seen on the 5 V level-shifter outpu
 * prints dead_band_us (longest PHO open), min_dead_band_us, min_sht_us, min_nul_us,
 * min_nul_gap_us (NUL open to the next PHO opening), steps (steps checked at mid-step),
 * seq_errors (phase levels at mid-step against the architecture's table, and SYNC),
-* overlap_errors (two gate switches of a stage, or AMP with SHT/NUL, closed at once on the
-* 5 V side), and run_s (ngspice's time for the run).
+* overlap_errors (two gate switches of a stage, AMP with NUL, SHT with NUL, or SHT with the
+* stage's outputs on X1/X2, closed at once on the 5 V side), and run_s (ngspice's time).
 
-.subckt ppp_analog VDD VSS DVDD IBIAS INP INN FB REF OUT
+.subckt ppp_analog VDD VSS DVDD IBIAS INP INN FB FBS REF OUT
 + pho phd in_a fbk_a azi_a azf_a amp_a sht_a nul_a in_b fbk_b azi_b
 + azf_b amp_b sht_b nul_b in_c fbk_c azi_c azf_c amp_c sht_c nul_c
 XLS_PHO DVDD VDD VSS pho pho_h pho_hb ppp_ls
@@ -104,11 +104,11 @@ Rts0 test_s ts0 1k
 Csync sync 0 20f
 Xdut vdd 0 dvdd 0 0 0 0 0 0 clk rst_n test ts2 ts1 ts0 sync skylark_trio
 
-.save v(vdd) v(sync) v(xdut.xana.pho_h) v(xdut.xana.phd_h) v(xdut.xana.in_a_h) v(xdut.xana.fbk_a_h)
-+ v(xdut.xana.azi_a_h) v(xdut.xana.azf_a_h) v(xdut.xana.amp_a_h) v(xdut.xana.sht_a_h) v(xdut.xana.nul_a_h) v(xdut.xana.in_b_h)
-+ v(xdut.xana.fbk_b_h) v(xdut.xana.azi_b_h) v(xdut.xana.azf_b_h) v(xdut.xana.amp_b_h) v(xdut.xana.sht_b_h) v(xdut.xana.nul_b_h)
-+ v(xdut.xana.in_c_h) v(xdut.xana.fbk_c_h) v(xdut.xana.azi_c_h) v(xdut.xana.azf_c_h) v(xdut.xana.amp_c_h) v(xdut.xana.sht_c_h)
-+ v(xdut.xana.nul_c_h)
+.save v(vdd) v(sync) v(xdut.xlb.xana.pho_h) v(xdut.xlb.xana.phd_h) v(xdut.xlb.xana.in_a_h) v(xdut.xlb.xana.fbk_a_h)
++ v(xdut.xlb.xana.azi_a_h) v(xdut.xlb.xana.azf_a_h) v(xdut.xlb.xana.amp_a_h) v(xdut.xlb.xana.sht_a_h) v(xdut.xlb.xana.nul_a_h) v(xdut.xlb.xana.in_b_h)
++ v(xdut.xlb.xana.fbk_b_h) v(xdut.xlb.xana.azi_b_h) v(xdut.xlb.xana.azf_b_h) v(xdut.xlb.xana.amp_b_h) v(xdut.xlb.xana.sht_b_h) v(xdut.xlb.xana.nul_b_h)
++ v(xdut.xlb.xana.in_c_h) v(xdut.xlb.xana.fbk_c_h) v(xdut.xlb.xana.azi_c_h) v(xdut.xlb.xana.azf_c_h) v(xdut.xlb.xana.amp_c_h) v(xdut.xlb.xana.sht_c_h)
++ v(xdut.xlb.xana.nul_c_h)
 
 .control
 tran 10n 262u 0 50n
@@ -118,9 +118,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata seq_tran.dat v(vdd) v(sync)
-+ v(xdut.xana.pho_h) v(xdut.xana.phd_h) v(xdut.xana.in_a_h) v(xdut.xana.fbk_a_h) v(xdut.xana.azi_a_h) v(xdut.xana.azf_a_h)
-+ v(xdut.xana.amp_a_h) v(xdut.xana.sht_a_h) v(xdut.xana.nul_a_h) v(xdut.xana.in_b_h) v(xdut.xana.fbk_b_h) v(xdut.xana.azi_b_h)
-+ v(xdut.xana.azf_b_h) v(xdut.xana.amp_b_h) v(xdut.xana.sht_b_h) v(xdut.xana.nul_b_h) v(xdut.xana.in_c_h) v(xdut.xana.fbk_c_h)
-+ v(xdut.xana.azi_c_h) v(xdut.xana.azf_c_h) v(xdut.xana.amp_c_h) v(xdut.xana.sht_c_h) v(xdut.xana.nul_c_h)
++ v(xdut.xlb.xana.pho_h) v(xdut.xlb.xana.phd_h) v(xdut.xlb.xana.in_a_h) v(xdut.xlb.xana.fbk_a_h) v(xdut.xlb.xana.azi_a_h) v(xdut.xlb.xana.azf_a_h)
++ v(xdut.xlb.xana.amp_a_h) v(xdut.xlb.xana.sht_a_h) v(xdut.xlb.xana.nul_a_h) v(xdut.xlb.xana.in_b_h) v(xdut.xlb.xana.fbk_b_h) v(xdut.xlb.xana.azi_b_h)
++ v(xdut.xlb.xana.azf_b_h) v(xdut.xlb.xana.amp_b_h) v(xdut.xlb.xana.sht_b_h) v(xdut.xlb.xana.nul_b_h) v(xdut.xlb.xana.in_c_h) v(xdut.xlb.xana.fbk_c_h)
++ v(xdut.xlb.xana.azi_c_h) v(xdut.xlb.xana.azf_c_h) v(xdut.xlb.xana.amp_c_h) v(xdut.xlb.xana.sht_c_h) v(xdut.xlb.xana.nul_c_h)
 .endc
 .end
