@@ -38,21 +38,21 @@ Figures on the schematic (the leaves' hand-written netlists with junction areas 
 estimated wire loads). Nothing is extracted yet, so the rows that the specification
 states on extracted transistors are judged here on the schematic. Every figure below is
 from the whole `signoff run signoff/skylark_trio.toml` that `.ci/run` made on a clean
-clone on 2026-12-21 (verdict SIGNOFF OPEN; its table is build/signoff/skylark_trio/spec/
-table.md), over the three locked corners, both input common modes and three mismatch
-samples where the row asks for them.
+clone on 2026-12-22 at commit 350a468 (verdict SIGNOFF OPEN, spec 16 of 24 items passed;
+its table is build/signoff/skylark_trio/spec/table.md), over the three locked corners,
+both input common modes and three mismatch samples where the row asks for them.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| function_tt: gain over a DEM cycle at typical | 9.9 to 10.1 V/V | 9.987 to 10.019 | tt, both CMs, 3 samples | **met** |
-| function: the same at every corner | 9.9 to 10.1 V/V | 9.987 to 10.032 | ff_hot cmtop 0 | met |
-| offset, DEM-cycle average | +/-50 uV | +258 uV (-191 to +258) | ss_cold cmtop 0, sample 3 | **not met**: pending |
-| gain: FB over input, less one | +/-0.1% | +0.132% (-0.040 to +0.132) | ff_hot cmtop 0, sample 3 | **not met**: pending |
-| phase margin, each held state | >= 50 deg | 84.4 deg | ss_cold state 2 | met |
-| closed-loop bandwidth, each held state | >= 40 kHz | 75.8 kHz | ff_hot state 1 | met |
-| settling to 0.01%, each held state | <= 100 us | 21.8 us (18.2 to 21.8) | ff_hot | met |
+| function_tt: gain over a DEM cycle at typical | 9.9 to 10.1 V/V | 9.9915 to 10.004 | tt, both CMs, 3 samples | **met** |
+| function: the same at every corner | 9.9 to 10.1 V/V | 9.9904 to 10.016 | ff_hot cmtop 0 | met |
+| offset, DEM-cycle average | +/-50 uV | +13.9 uV (-2.7 to +13.9) | ff_hot cmtop 0, sample 1 | met |
+| gain: FB over input, less one | +/-0.1% | +0.139% (-0.052 to +0.139) | ff_hot cmtop 0, sample 3 | **not met**: pending |
+| phase margin, each held state | >= 50 deg | 84.1 deg | ss_cold state 1 | met |
+| closed-loop bandwidth, each held state | >= 40 kHz | 75.9 kHz | ff_hot state 1 | met |
+| settling to 0.01%, each held state | <= 100 us | 21.7 us (18.1 to 21.7) | ff_hot | met |
 | internal loops' phase margin | >= 45 deg | 62.0 deg (ppp_out's own loop) | ss_cold | met |
-| start-up to 1% | <= 500 us | 40.0 us | ss_cold | met |
+| start-up to 1% | <= 500 us | 40.0 us (24.3 to 40.0) | ss_cold | met |
 | supply current | <= 600 uA | 207 uA | tt | met |
 | noise (stretch) | <= 40 nV/rtHz | 57.9 nV/rtHz (36.3 at best) | ff_hot | missed, stretch: gates nothing |
 | model agreement | +/-0.02 pp | not measured | | pending: the model is not built |
@@ -60,15 +60,25 @@ samples where the row asks for them.
 | project rows: level shifter at the F8 crossings | delay <= 150 ns, skew <= 312 ns | 2.97 ns, 2.28 ns | ss_cold at VDD 3.0 V | met |
 | project rows: AZ-state CM loop in SHT / NUL / open, CMFB in the dead band (issue 4, case 3) | >= 50 deg | 65.2 deg (open) | ff_hot | met |
 
+The offset row was missed in the first cut (up to +258 uV with mismatch): the feedback
+stage's gates were swapped with its outputs straight, so the working stages' residuals
+added instead of cancelling over the DEM cycle; the feedback stage now works with its
+outputs crossed (docs/failures.md). The gain row misses at ff_hot with the input CM at
+0 V: impact ionisation in the Gm tail's cascode and the input pair's gm at low drain
+voltage (signoff/pending, second attempt).
+
 The held bench's operating point converges only by ngspice's transient fallback (signoff
 notes it): the holding integrators have no DC point (design review F9), and the transient
 from the running sequence, not that point, sets the state that the figures measure.
 
 The main job's plot, OUT and FB over the measured +40 mV DEM cycle (schematic, tt, cmtop
-0, no mismatch; `signoff sim signoff/skylark_trio.toml dem --corner tt --samples 0 --at
-cmtop=0`, drawn by python/plot_dem.py): gain 10.002 V/V, offset -0.45 uV. The spikes are
-the boundaries: OUT moves by up to 0.8 mV for about 2 us around each dead band, and FB
-dips while the incoming feedback stage's gates (about 1.5 pF) charge through the divider.
+0, no mismatch; `make demo`, that is `signoff sim signoff/skylark_trio.toml dem --corner tt
+--samples 0 --at cmtop=0`, drawn by python/plot_dem.py, session of 2026-12-22): gain
+10.0023 V/V, offset -0.50 uV. The spikes are the boundaries: OUT moves by up to 0.8 mV for
+about 2 us around each dead band, and FB dips while the incoming feedback stage's gates
+(about 1.5 pF) charge through the divider. With mismatch the steps differ (each stage's
+gm and residual offset), and the cycle's average cancels them: at ss_cold the step gains
+spread by up to 2.7% and the step offsets by up to 240 uV (docs/review.md, issue 4 case 1).
 
 ![OUT and FB over a DEM cycle](docs/dem_cycle.png)
 

@@ -125,4 +125,5 @@ and the DEM cycle added the two working stages' residuals instead of cancelling 
 Fix: FBK takes FB to gp and REF to gn, and behind AMP the outputs go straight on IN and
 crossed on FBK; the sequencer closes a leaving stage's SHT at h1, when its gate switch
 opens, so that its outputs never float. Same run and sample: -0.60 to +0.55 uV over the
-three tt samples (cmtop 0), gain within 0.02%.
+three tt samples (cmtop 0), gain within 0.02%; the clean-clone CI run of 2026-12-22:
+-2.7 to +13.9 uV over every corner, both input CMs and three samples (offset row met).

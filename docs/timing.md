@@ -17,7 +17,8 @@ run alone. Budgets: architecture document, Budgets of the rows, Numerics.
 | noise | .op and .noise | tt | 0.2 | (none) | |
 | ls | 4 us transient | ff_hot, VDD 3.0 V | < 0.1 | (none) | |
 | seq_tran (development) | 262 us transient | tt / ss_cold / ff_hot | 4.6 / 4.7 / 4.2 | (none) | |
-| whole `signoff run` | every row | all corners and samples | 53.4 min on 8 cores (3,205 s for the spec check), 318 CPU-min for the whole .ci/run | 200 CPU-min (25 min on 8 cores) | **missed**: 59% over in CPU, about twice the wall time |
+| whole `signoff run` (2026-12-21) | every row | all corners and samples | 53.4 min on 8 cores (3,205 s for the spec check), 318 CPU-min for the whole .ci/run | 200 CPU-min (25 min on 8 cores) | **missed**: 59% over in CPU, about twice the wall time |
+| whole `.ci/run` (2026-12-22, commit 350a468) | every row | all corners and samples | 48.6 min wall on 8 cores (2,852 s for the spec check); the 50 ngspice runs took 362 run-minutes (each run's wall time, one thread each, 8 side by side: dem 7.5 to 10.2, held 7.1 to 11.0, loops 5.3 to 6.6, startup 4.8 to 6.6, idd 3.3, noise 0.2 to 0.3, ls 0.1) | 200 CPU-min (25 min on 8 cores) | **missed**: about 80% over, about twice the wall time |
 
 Why dem and held miss: each time point of the whole circuit costs about 2.3 ms of device
 evaluation (about 700 MOS devices with the kit's BSIM4 models: the 23 level shifters and
@@ -31,6 +32,8 @@ by the phases that switch together is not possible: each phase is its own line),
 looser reltol, which the numerics budget forbids without a reltol study.
 
 Runs that made these figures: build/sim/lead_* folders of the session of 2026-12-21 and
-the clean-clone `.ci/run` of the same day (55 min wall, 318 CPU-min; not committed). On a
+the clean-clone `.ci/run` of the same day (55 min wall, 318 CPU-min; not committed); the
+clean-clone `.ci/run` of 2026-12-22 (run times from its run folders' file times, so under
+the load of 8 runs side by side, upper bounds of a run alone). On a
 2-core machine the same run would take about 2.7 hours, over CI's 2 hours: the bench
 times above must come down before the project can move to such a machine.
