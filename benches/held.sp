@@ -10,7 +10,8 @@
 *   355 us: the input returns to 0 mV; 435 us: the injection steps back by 0.5 mV: the
 *           phase margin at zero signal, where the loop gain is highest (issue 4, case 2).
 * pm_deg is the lower of the two margins; bw_khz is taken at full signal, where it is lowest.
-* The figures come from python/held_post.py, which reads held_wave.txt.
+* The figures come from python/held_post.py, which reads held_wave.txt and the event
+* times in benches/lib/held_times.spice.
 * Bench: ideal supplies, REF and 5 uA IBIAS; inputs through 1 kOhm a side; logic through
 * 1 kOhm with real edges (CLK about 30 ns); OUT loaded with 10 pF.
 .include spice/ppp_core.spice
@@ -18,11 +19,7 @@
 .include spice/skylark_trio.spice
 
 .param vcm = 1.0
-.param tent = 125u
-.param tinj = 235u
-.param tbw = 295u
-.param tzero = 355u
-.param tinj2 = 435u
+.include benches/lib/held_times.spice
 .param b2 = {floor(state/4)}
 .param b1 = {floor(state/2) - 2*floor(state/4)}
 .param b0 = {state - 2*floor(state/2)}

@@ -3,22 +3,44 @@
 Reads held_wave.txt (time, OUT-REF, FB, FBS, input) that benches/held.sp writes in
 $SIGNOFF_DIR and prints settle_us, pm_deg (the lower of the margins at +40 mV and at
 0 mV: both are printed as pm40_deg and pm0_deg too), ugf_khz and bw_khz. The event times
-are the deck's (a change there must be made here too). Exits non-zero on missing data or
-an undecided measurement.
+are read from benches/lib/held_times.spice, which the deck includes. Exits non-zero on
+missing data or an undecided measurement.
 """
 import os
+import re
 import sys
 
 import numpy as np
 
 from ppp_meas import MeasureError, bandwidth_3db, loop_gain_pm, settle_time
 
-T_ENTER = 125e-6
-T_INJ = 235e-6
-T_BW = 295e-6
-T_ZERO = 355e-6
-T_INJ2 = 435e-6
-T_END = 495e-6
+TIMES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "lib",
+                     "held_times.spice")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
+
+
+def read_times(path, names=("tent", "tinj", "tbw", "tzero", "tinj2")):
+    """The deck's event times (seconds) from its .param lines: {name: value}."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no event-time file {path}")
+    found = {}
+    for line in open(path):
+        if not line.lower().startswith(".param"):
+            continue
+        m = re.fullmatch(r"\.param\s+(\w+)\s*=\s*([0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumk]?)\s*",
+                         line.strip(), re.IGNORECASE)
+        if not m:
+            raise MeasureError(f"{path}: unreadable line: {line.strip()}")
+        found[m.group(1).lower()] = float(m.group(2)) * SCALE[m.group(3).lower()]
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+_t = read_times(TIMES)
+T_ENTER, T_INJ, T_BW, T_ZERO, T_INJ2 = (_t[n] for n in ("tent", "tinj", "tbw", "tzero", "tinj2"))
+T_END = T_INJ2 + 60e-6    # the deck's tran runs 60 us past tinj2
 BAND = 80e-6          # 0.01% of the 0.8 V output step
 WIN = 58e-6           # analysis window after each step
 

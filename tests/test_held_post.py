@@ -1,6 +1,7 @@
 """Tests of the held bench's post script (python/held_post.py) on a synthetic held run with
 known settling, loop and bandwidth, and on missing or garbled waveform files."""
 import math
+import os
 
 import numpy as np
 import pytest
@@ -83,3 +84,32 @@ def test_pm_is_the_lower_of_the_two_windows(k40, k0):
     assert res["pm40_deg"] == pytest.approx(pm40_ref, abs=3.0)
     assert res["pm0_deg"] == pytest.approx(pm0_ref, abs=3.0)
     assert res["pm_deg"] == pytest.approx(min(pm40_ref, pm0_ref), abs=3.0)
+
+
+def test_event_times_come_from_the_deck_include():
+    """The held deck includes the file the post script reads (one set of times)."""
+    deck = open(os.path.join(os.path.dirname(__file__), "..", "benches", "held.sp")).read()
+    assert ".include benches/lib/held_times.spice" in deck
+    assert hp.T_ENTER == pytest.approx(125e-6) and hp.T_INJ2 == pytest.approx(435e-6)
+    assert hp.T_END == pytest.approx(495e-6)
+    assert "tran 20n 495u" in deck          # the deck runs to T_END
+
+
+def test_read_times_scales_and_fails(tmp_path):
+    path = tmp_path / "times.spice"
+    path.write_text("* comment\n.param tent = 125u\n.param tinj=0.235m\n.param tbw = 295e-6\n"
+                    ".param tzero = 355000n\n.PARAM tinj2 = 435u\n")
+    got = hp.read_times(str(path))
+    assert got["tent"] == pytest.approx(125e-6)
+    assert got["tinj"] == pytest.approx(235e-6)
+    assert got["tbw"] == pytest.approx(295e-6)
+    assert got["tzero"] == pytest.approx(355e-6)
+    assert got["tinj2"] == pytest.approx(435e-6)
+    path.write_text(".param tent = 125u\n")
+    with pytest.raises(hp.MeasureError, match="tinj"):
+        hp.read_times(str(path))
+    path.write_text(".param tent = {125u}\n")
+    with pytest.raises(hp.MeasureError, match="unreadable"):
+        hp.read_times(str(path))
+    with pytest.raises(hp.MeasureError, match="no event-time file"):
+        hp.read_times(str(tmp_path / "none.spice"))
