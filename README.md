@@ -39,7 +39,8 @@ estimated wire loads). Nothing is extracted yet, so the rows that the specificat
 states on extracted transistors are judged here on the schematic. Every figure below is
 from the whole `signoff run signoff/skylark_trio.toml` that `.ci/run` made on a clean
 clone on 2026-12-22 at commit 350a468 (verdict SIGNOFF OPEN, spec 16 of 24 items passed;
-its table is build/signoff/skylark_trio/spec/table.md), over the three locked corners,
+its table is build/signoff/skylark_trio/spec/table.md; the run at commit cb7085e gave the
+same figures), over the three locked corners,
 both input common modes and three mismatch samples where the row asks for them.
 
 | row | limit | worst figure | where | status |

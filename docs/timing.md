@@ -19,6 +19,7 @@ run alone. Budgets: architecture document, Budgets of the rows, Numerics.
 | seq_tran (development) | 262 us transient | tt / ss_cold / ff_hot | 4.6 / 4.7 / 4.2 | (none) | |
 | whole `signoff run` (2026-12-21) | every row | all corners and samples | 53.4 min on 8 cores (3,205 s for the spec check), 318 CPU-min for the whole .ci/run | 200 CPU-min (25 min on 8 cores) | **missed**: 59% over in CPU, about twice the wall time |
 | whole `.ci/run` (2026-12-22, commit 350a468) | every row | all corners and samples | 48.6 min wall on 8 cores (2,852 s for the spec check); the 50 ngspice runs took 362 run-minutes (each run's wall time, one thread each, 8 side by side: dem 7.5 to 10.2, held 7.1 to 11.0, loops 5.3 to 6.6, startup 4.8 to 6.6, idd 3.3, noise 0.2 to 0.3, ls 0.1) | 200 CPU-min (25 min on 8 cores) | **missed**: about 80% over, about twice the wall time |
+| whole `.ci/run` (2026-12-22, commit cb7085e, nothing else running) | every row | all corners and samples | 34.2 min wall on 8 cores (1,997 s for the spec check); 250 run-minutes (dem 5.9 to 7.0, held 4.7 to 7.3, loops 3.2 to 4.3, startup 4.1 to 5.0, idd 2.9, noise 0.2, ls 0.1) | 200 CPU-min (25 min on 8 cores) | **missed**: about 25% over in CPU, 37% in wall time |
 
 Why dem and held miss: each time point of the whole circuit costs about 2.3 ms of device
 evaluation (about 700 MOS devices with the kit's BSIM4 models: the 23 level shifters and
@@ -33,7 +34,9 @@ looser reltol, which the numerics budget forbids without a reltol study.
 
 Runs that made these figures: build/sim/lead_* folders of the session of 2026-12-21 and
 the clean-clone `.ci/run` of the same day (55 min wall, 318 CPU-min; not committed); the
-clean-clone `.ci/run` of 2026-12-22 (run times from its run folders' file times, so under
-the load of 8 runs side by side, upper bounds of a run alone). On a
-2-core machine the same run would take about 2.7 hours, over CI's 2 hours: the bench
-times above must come down before the project can move to such a machine.
+two clean-clone `.ci/run`s of 2026-12-22 (run times from their run folders' file times, so
+under the load of 8 runs side by side, upper bounds of a run alone; the first shared the
+machine with a few short block runs of this session, the second ran alone and gave the
+same figures). On a 2-core machine the first cut's run would have taken about 2.7 hours,
+and today's 250 run-minutes would still take over 2 hours (estimated, not run), over CI's
+2 hours: the bench times must come down before the project can move to such a machine.
