@@ -73,10 +73,15 @@ def edges(t, v, threshold):
     return times[above[k + 1]], times[~above[k + 1]]
 
 
+def spans(t, v, threshold):
+    """(rise, fall) times of complete high pulses."""
+    rise, fall = edges(t, v, threshold)
+    return [(r, f) for r in rise for f in fall[fall > r][:1]]
+
+
 def pulses(t, v, threshold):
     """Durations of complete high pulses."""
-    rise, fall = edges(t, v, threshold)
-    return [f - r for r in rise for f in fall[fall > r][:1]]
+    return [f - r for r, f in spans(t, v, threshold)]
 
 
 def analyse(names, rows, dvdd=1.8):
@@ -94,12 +99,10 @@ def analyse(names, rows, dvdd=1.8):
     dead = [r - f for f in pho_fall for r in pho_rise[pho_rise > f][:1]]
     sht = []
     for s in "abc":
-        rise, fall = edges(t, columns[f"sht_{s}"], vth)
-        for r in rise:
-            for f in fall[fall > r][:1]:
-                i = min(int(np.searchsorted(t, f)), len(t) - 1)
-                if level[f"azi_{s}"][i] or level[f"azf_{s}"][i]:
-                    sht.append(f - r)
+        for r, f in spans(t, columns[f"sht_{s}"], vth):
+            i = min(int(np.searchsorted(t, f)), len(t) - 1)
+            if level[f"azi_{s}"][i] or level[f"azf_{s}"][i]:
+                sht.append(f - r)
     nul = [d for s in "abc" for d in pulses(t, columns[f"nul_{s}"], vth)]
     gaps = [f - n for s in "abc" for n in edges(t, columns[f"nul_{s}"], vth)[1] for f in pho_fall[pho_fall > n][:1]]
 
