@@ -1,7 +1,7 @@
 // ppp_seq: the ping-pong-pang sequencer of skylark-trio.
 //
 // Three Gm stages (a, b, c) rotate through input, feedback and auto-zero in six
-// steps of 32 CLK ticks (64 half ticks, 20 us at 1.6 MHz); see docs/blocks.md and
+// steps of 32 CLK ticks (64 half ticks, 20 us at 1.6 MHz); see doc/blocks.md and
 // the architecture document (Sequence).
 //
 //   step   input  feedback  auto-zero

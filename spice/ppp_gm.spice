@@ -1,6 +1,6 @@
 * ppp_gm: one Gm stage of skylark-trio (PMOS-input folded cascode in weak inversion)
 *
-* Ports (docs/blocks.md): VDD VSS gp gn tail op on cmc azp azn ibn ibp
+* Ports (doc/blocks.md): VDD VSS gp gn tail op on cmc azp azn ibn ibp
 *   v(gp)-v(gn) up   -> current into op up (v(op)-v(on) up)
 *   v(azp)-v(azn) up -> v(op)-v(on) up
 *   cmc up           -> CM of op/on down (gate of the PMOS load sources, ~VDD-1.2 V)

@@ -1,6 +1,6 @@
 * ppp_int: auto-zero integrator of one Gm stage (fully differential Miller integrator)
 *
-* Ports (docs/blocks.md): VDD VSS ip in azp azn sop son cmi vcmx vcmaz ibn ibp
+* Ports (doc/blocks.md): VDD VSS ip in azp azn sop son cmi vcmx vcmaz ibn ibp
 *   current into ip drives azp down, into in drives azn down (C_AZ from azp to ip, azn to in)
 *   output CM of azp/azn held at vcmaz (~0.8 V, the aux pair's gate level, F7)
 *   CM of sop/son (the stage's op/on, stage side of NUL) above vcmx: cmi up (F2)

@@ -1,6 +1,6 @@
 * ppp_sw: one Gm stage's 5 V transmission gates (g5v0d10v5 NMOS + PMOS)
 *
-* Ports (docs/blocks.md): VDD VSS inp inn fb ref gp gn op on xp xn ip in cmc cmx cmi,
+* Ports (doc/blocks.md): VDD VSS inp inn fb ref gp gn op on xp xn ip in cmc cmx cmi,
 *   in_h in_hb fbk_h fbk_hb azi_h azi_hb azf_h azf_hb amp_h amp_hb sht_h sht_hb nul_h nul_hb
 * Gate side:   IN gp-inp, gn-inn; FBK gp-fb, gn-ref; AZI gp-inn, gn-inn; AZF gp-ref, gn-ref.
 * Output side: AMP op-mp, on-mn, cmc-cmx; not AMP cmc-cmi; SHT op-on; NUL op-ip, on-in;

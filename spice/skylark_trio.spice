@@ -1,6 +1,6 @@
 * skylark_trio: the whole hard block. ppp_analog (every analog block, 23 level shifters),
 * the sequencer ppp_seq (rtl/ppp_seq.sv, in d_cosim through Verilator) behind XSPICE
-* bridges, and the kit's 1.8 V buffers on DVDD on the 23 phases and on SYNC. Ports as docs/blocks.md.
+* bridges, and the kit's 1.8 V buffers on DVDD on the 23 phases and on SYNC. Ports as doc/blocks.md.
 *
 * Logic glue, as modelled here (the logic inputs go straight to the bridges: a kit buffer
 * on CLK switched 3,200 times a DEM cycle and tripled the transient's time, measured on

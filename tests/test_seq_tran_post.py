@@ -15,7 +15,7 @@ ROLE_GATE = {"in": "in", "fb": "fbk", "azf": "azf", "azi": "in"}
 
 def sequence(steps=13):
     """Phase levels per half tick of a rotating sequence, by the boundary rules of
-    docs/blocks.md and rtl/ppp_seq.sv, starting from reset's state at h2 of step 1."""
+    doc/blocks.md and rtl/ppp_seq.sv, starting from reset's state at h2 of step 1."""
     state = {name: 0 for name in post.PHASES}
     state.update(pho=1, in_a=1, amp_a=1, fbk_b=1, amp_b=1, azf_c=1, sht_c=1)
     rows, cur, prev, h = [], 0, 0, 2

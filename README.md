@@ -29,7 +29,7 @@ extracted transistors are judged here on the schematic, and say so.
  IBIAS ── ppp_bias ── every block                SYNC <── ppp_seq (high in step 1)
 ```
 
-Blocks, ports and levels: [docs/blocks.md](docs/blocks.md). Leaves in `spice/`, one a
+Blocks, ports and levels: [doc/blocks.md](doc/blocks.md). Leaves in `spice/`, one a
 file; levels `ppp_core` (the block to be drawn), `ppp_analog`, `skylark_trio`.
 
 ## Results
@@ -64,7 +64,7 @@ both input common modes and three mismatch samples where the row asks for them.
 The offset row was missed in the first cut (up to +258 uV with mismatch): the feedback
 stage's gates were swapped with its outputs straight, so the working stages' residuals
 added instead of cancelling over the DEM cycle; the feedback stage now works with its
-outputs crossed (docs/failures.md). The gain row misses at ff_hot with the input CM at
+outputs crossed (doc/failures.md). The gain row misses at ff_hot with the input CM at
 0 V: impact ionisation in the Gm tail's cascode and the input pair's gm at low drain
 voltage (signoff/pending, second attempt).
 
@@ -79,9 +79,9 @@ The main job's plot, OUT and FB over the measured +40 mV DEM cycle (schematic, t
 about 2 us around each dead band, and FB dips while the incoming feedback stage's gates
 (about 1.5 pF) charge through the divider. With mismatch the steps differ (each stage's
 gm and residual offset), and the cycle's average cancels them: at ss_cold the step gains
-spread by up to 2.7% and the step offsets by up to 240 uV (docs/review.md, issue 4 case 1).
+spread by up to 2.7% and the step offsets by up to 240 uV (doc/review.md, issue 4 case 1).
 
-![OUT and FB over a DEM cycle](docs/dem_cycle.png)
+![OUT and FB over a DEM cycle](doc/dem_cycle.png)
 
 What is not met or not built is listed, with figures and reasons, in `signoff/pending`.
 
@@ -113,7 +113,7 @@ library path.
 
 ## Documents
 
-- [docs/blocks.md](docs/blocks.md): blocks, ports, senses, levels.
-- [docs/review.md](docs/review.md): each design-review finding and what shows its fix.
-- [docs/failures.md](docs/failures.md): design failures met, with cause and fix.
-- [docs/timing.md](docs/timing.md): each bench's time against the budgets.
+- [doc/blocks.md](doc/blocks.md): blocks, ports, senses, levels.
+- [doc/review.md](doc/review.md): each design-review finding and what shows its fix.
+- [doc/failures.md](doc/failures.md): design failures met, with cause and fix.
+- [doc/timing.md](doc/timing.md): each bench's time against the budgets.

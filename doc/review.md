@@ -17,7 +17,7 @@ not built yet says so. A miss stays here as a miss.
 | F7 | integrator output CM starves the aux pair | integrator output CM from ppp_bias's vcmaz (0.80 V at tt); aux tail saturated over the swing at ss_cold: `gm_dc` nulling range | `gm_dc` at ss_cold, schematic | met: nulling range 16.3 mV at ss_cold (>= 15), aux tail 2.74 uA (>= 2.7). The integrator's output CM sits 64 mV (tt) to 171 mV (ff_hot) below vcmaz (`az_tran`): noted, not yet mended |
 | F8 | level shifters budgeted at an easy corner | the `ls` bench at ss, -40 C, DVDD 1.62 V, VDD 5.5 V and at ff, 125 C, DVDD 1.98 V, VDD 3.0 V, kept as the project's rows ls_delay_rise, ls_delay_fall, ls_skew | `ls` in the sign-off run, schematic | met: delay 2.5 / 2.7 ns, skew 2.2 ns at ff, 125 C, VDD 3.0 V; 1.7 / 1.8 ns at ss, -40 C, VDD 5.5 V (helper's ls_cross runs and the `ls` rows) |
 | F9 | held states have no DC point | `held` is a transient entered from the running sequence; the loop gain comes from an injected step. The held-state drift run at ff_hot (outside CI) is **not run yet** | `held` in the sign-off run | held runs in all six states at three corners (results table); signoff notes that their operating point converges only by the transient fallback, as this finding expects; drift run not built |
-| F10 | CI does not fit 2 cores | one `held` run a state gives settle, PM and BW; bench times in docs/timing.md | the clean-clone `.ci/run`s of 2026-12-22 | **missed**: dem 5.9 to 7.0 and held 4.7 to 7.3 minutes a run (8 runs side by side, the second run) against 4; the whole .ci/run 34.2 minutes on 8 cores against 25, 250 run-minutes of ngspice against 200 CPU-minutes (the first run, sharing the machine: 48.6 minutes, 362) (docs/timing.md) |
+| F10 | CI does not fit 2 cores | one `held` run a state gives settle, PM and BW; bench times in doc/timing.md | the clean-clone `.ci/run`s of 2026-12-22 | **missed**: dem 5.9 to 7.0 and held 4.7 to 7.3 minutes a run (8 runs side by side, the second run) against 4; the whole .ci/run 34.2 minutes on 8 cores against 25, 250 run-minutes of ngspice against 200 CPU-minutes (the first run, sharing the machine: 48.6 minutes, 362) (doc/timing.md) |
 | F11 | gm >= 140 uS from 10 uA is beyond the device | tail 12 uA; `gm_dc` prints gm at three corners | `gm_dc`, schematic | **a miss**: 124 uS at tt (157.6 at ss_cold, 94.4 at ff_hot) against >= 140 at 27 C; the slope factor with the well on the source is about 1.85 here. The main loop still meets its bandwidth (results table); a 14 uA tail is the next attempt |
 | F12 | nulling range shrinks at ss_cold | gm_aux >= 4.5 uS and aux tail >= 2.7 uA at -40 C; AZ loop margin at ff_hot | `gm_dc` at ss_cold; `loops` at ff_hot | met at ss_cold: gm_aux 5.83 uS, aux tail 2.74 uA, range 16.3 mV; AZ loop margin 80.6 deg at ff_hot (UGF 185 kHz), 84.3 deg at ss_cold (UGF 138 kHz) (`loops`) |
 | F13 | dead band longer than budgeted | events on both CLK edges; `make tb` checks the event order and gaps; `seq_tran` measures the dead band on the 5 V PHO | `make tb` (Icarus); `signoff sim benches/blocks/seq.toml seq_tran` (tt, ss_cold, ff_hot), schematic, session of 2026-12-22 | met: dead band 1.5625 us (<= 2.5), an auto-zero stage's SHT >= 1.56 us, NUL >= 16.88 us, 0 sequence and 0 overlap errors at each corner (a stage joining X at h3 releases its SHT in the same half tick, inside the dead band: at ss_cold the two edges overlap for about 9 ns there, which the bench allows while PHO is open); tb: 0 failures in 40,655 checks. The self-checking bench against the model (`seq_bench`) is not built yet |
@@ -30,7 +30,7 @@ the project's one review table.)
 
 | case | what was run | result | status |
 |---|---|---|---|
-| 1. Input-pair offsets leave a gain error that DEM does not cancel | `gm_dc` with six mismatch samples at ss_cold (`signoff sim benches/blocks/core.toml gm_dc --corner ss_cold --samples 6`): one stage's input offset with its aux gates balanced; `dem` with three mismatch samples at ss_cold (cmtop 0), read step by step (session of 2026-12-22), schematic | vos from -2.59 to +1.62 mV (sigma 1.72 mV): the stages differ by up to about 4 mV, so the case's premise holds. It found a real fault: the first cut's feedback stage took its gates swapped with its outputs straight, so each stage's errors added in its two roles (the offset of up to 258 uV, docs/failures.md). With the feedback stage's outputs crossed, a stage's error changes sign between its roles: in the dem runs each step's gain moves by up to 2.7% and its half-sum by up to 240 uV, opposite in steps 1 and 4, 2 and 5, 3 and 6, and the cycle leaves gain -0.038 to -0.005% and offset within 4 uV at ss_cold. The suggested 1 mV budget was not adopted; the crossing cancels the term instead | fixed (by crossing the feedback stage; the locked gain and offset rows, with three mismatch samples at every corner, keep it) |
+| 1. Input-pair offsets leave a gain error that DEM does not cancel | `gm_dc` with six mismatch samples at ss_cold (`signoff sim benches/blocks/core.toml gm_dc --corner ss_cold --samples 6`): one stage's input offset with its aux gates balanced; `dem` with three mismatch samples at ss_cold (cmtop 0), read step by step (session of 2026-12-22), schematic | vos from -2.59 to +1.62 mV (sigma 1.72 mV): the stages differ by up to about 4 mV, so the case's premise holds. It found a real fault: the first cut's feedback stage took its gates swapped with its outputs straight, so each stage's errors added in its two roles (the offset of up to 258 uV, doc/failures.md). With the feedback stage's outputs crossed, a stage's error changes sign between its roles: in the dem runs each step's gain moves by up to 2.7% and its half-sum by up to 240 uV, opposite in steps 1 and 4, 2 and 5, 3 and 6, and the cycle leaves gain -0.038 to -0.005% and offset within 4 uV at ss_cold. The suggested 1 mV budget was not adopted; the crossing cancels the term instead | fixed (by crossing the feedback stage; the locked gain and offset rows, with three mismatch samples at every corner, keep it) |
 | 2. Phase margin measured only at +40 mV | `held` now returns the input to 0 mV, settles, injects again, and prints the lower margin as pm_deg (pm40_deg and pm0_deg both printed); bandwidth stays at full signal | pm40_deg / pm0_deg, state 1: 85.9 / 85.1 (tt), 85.4 / 84.1 (ss_cold), 85.6 / 85.2 (ff_hot) (clean-clone CI run of 2026-12-22): the zero-signal margin is the lower, as the case said, and still above 50 | fixed |
 | 3. The AZ-state CM loop works into two loads, one margin printed | `loops` prints that loop's margin in SHT, in NUL and open, each a row of the project's configuration at >= 50 deg, and the summing-node CMFB with PHO closed and in the dead band | the first cut had about 1 deg in SHT and 19 deg in NUL (block bench); after the fix, at least 65.3 deg in SHT, 65.2 open and 126.8 in NUL over the three corners (`loops`, clean-clone CI run of 2026-12-22) | fixed, kept as rows |
 

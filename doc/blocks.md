@@ -52,7 +52,7 @@ offset after auto-zero, or a residual output current) enters with one sign in th
 role and the other in the feedback role; each stage takes each role for two steps of the
 cycle, so the cycle's average cancels it (to the difference between its two auto-zeros).
 The first cut had the feedback stage straight with its gates swapped (REF, FB): its
-residual then added to the input stage's in every step (docs/failures.md).
+residual then added to the input stage's in every step (doc/failures.md).
 
 ## Levels
 

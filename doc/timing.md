@@ -10,7 +10,7 @@ run alone. Budgets: architecture document, Budgets of the rows, Numerics.
 | bench | simulated | run (corner) | time (min) | budget (min) | status |
 |---|---|---|---|---|---|
 | dem | 383 us transient | tt cmtop 0 / tt cmtop 1 / ss_cold / ff_hot | 6.2 / 6.1 / 5.9 / 6.0 | 4 | **missed by about 50%** |
-| held | 495 us transient | tt state 1 (Sparse, max step 50 ns, beside 4 runs) / CI's run (Sparse, 100 ns, 8 runs side by side) | 8.8 / about 8 to 10 | 4 | **missed by about 120%**; with KLU it passed 30 min in the sign-off run (docs/failures.md), so it runs with Sparse |
+| held | 495 us transient | tt state 1 (Sparse, max step 50 ns, beside 4 runs) / CI's run (Sparse, 100 ns, 8 runs side by side) | 8.8 / about 8 to 10 | 4 | **missed by about 120%**; with KLU it passed 30 min in the sign-off run (doc/failures.md), so it runs with Sparse |
 | startup | 400 us transient | tt | 5.0 | (none) | |
 | idd | 246 us transient | tt | 7.9 (before the faster clock and KLU) | (none) | |
 | loops | .op and about 10 .ac | tt | 3.1 | (none) | |

@@ -65,7 +65,7 @@ that slope at tt and ss_cold (-0.008 / +0.010% at tt), but not at ff_hot (-0.09%
 ## ppp_gm: gm below its budget
 gm_dc (tt) gives 124 uS at 12 uA, against >= 140 uS (design review F11): with the well on
 the source the slope factor is about 1.85 here. Not fixed in this cut: 14 uA of tail
-would give about 146 uS. Listed as a miss in docs/review.md.
+would give about 146 uS. Listed as a miss in doc/review.md.
 
 ## ppp_cmfb and ppp_div (helper's first cut)
 - cmfb_ac's PHO-open case was not open: `alter @vphob[dc] = $&vdd` did nothing because
