@@ -1,9 +1,10 @@
-"""Plot OUT-REF and FB-REF over the measured +40 mV DEM cycle of a dem run, and print the
-run's offset and gain.
+# ------------------------------------------------------------------------------
+# plot_dem.py  OUT and FB over a measured DEM cycle
+# ------------------------------------------------------------------------------
+"""Usage: python plot_dem.py SIM_FOLDER OUT.png NETLIST
 
-Usage: python plot_dem.py SIM_FOLDER OUT.png
-SIM_FOLDER is a `signoff sim ... dem` output folder; the run's dem_wave.txt and run.log
-are found under it. Exits non-zero if either is missing or garbled.
+SIM_FOLDER is a `signoff sim ... dem` output folder holding one run; NETLIST names what
+was simulated (schematic, or extracted core) for the title.
 """
 import glob
 import os
@@ -22,7 +23,7 @@ def find_run(folder):
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) != 4:
         print(__doc__, file=sys.stderr)
         return 2
     try:
@@ -55,7 +56,8 @@ def main(argv):
         for k in range(1, 6):
             a.axvline(20 * k, color="0.8", lw=0.5)
         a.grid(alpha=0.3)
-    fig_.suptitle(f"skylark-trio, schematic, tt, cmtop 0: gain {res['gain_vv']:.4f} V/V, "
+    condition = os.path.basename(run).replace("_", " ")
+    fig_.suptitle(f"skylark-trio, {argv[3]}, {condition}: gain {res['gain_vv']:.4f} V/V, "
                   f"offset {res['offset_uv']:.1f} uV", fontsize=9)
     fig_.tight_layout()
     os.makedirs(os.path.dirname(os.path.abspath(argv[2])), exist_ok=True)
