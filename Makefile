@@ -25,8 +25,9 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 include mk/seq.mk
+include mk/layout.mk
 
-build: setup seq held
+build: setup seq held layout
 
 test: setup build
 	python -m pytest -q tests
