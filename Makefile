@@ -4,7 +4,7 @@
 #   make test     the tests: the measurement helpers, the held vectors, the sequencer check
 #   make signoff  the whole sign-off (`signoff run`), as CI runs it
 #   make blocks   each block's own benches at typical, while designing
-#   make build    the cosim library and the held-state phase vectors
+#   make build    the cosim library, the held-state phase vectors and the drawn core's GDS
 # Each target sets up what it needs on a fresh machine (a Python venv in build/venv with
 # requirements.txt); the EDA tools (ngspice, Verilator, Icarus, signoff) are the machine's.
 
@@ -36,7 +36,7 @@ test: setup build
 demo: setup build
 	rm -rf build/demo
 	signoff sim signoff/skylark_trio.toml dem --corner tt --samples 0 --at cmtop=0 --out build/demo/sim
-	python python/plot_dem.py build/demo/sim build/demo/dem_cycle.png
+	python python/plot_dem.py build/demo/sim build/demo/dem_cycle.png "extracted core"
 
 signoff: setup build
 	signoff run signoff/skylark_trio.toml
