@@ -1,42 +1,171 @@
 # Bench times
 
-CPU time of each bench run, on this machine's ngspice 45 (/usr/local/bin/ngspice, the
-machine's own build: no FARM_NGSPICE is set here, so this is taken as the stock build
-that CI runs; not checked against another build). One thread a run. The times are the
-`real` times of single `signoff sim ... --corner C --samples 0` runs (schematic), which
-ran beside four to six other ngspice runs on 8 cores, so they are upper bounds of a
-run alone. Budgets: architecture document, Budgets of the rows, Numerics.
+Each sign-off row is simulated on transistors, with the sequencer running in the
+transient, so the bench times set how long CI takes. The times below are the CPU seconds
+that ngspice's `rusage` reports for one run on one thread, on this machine's stock
+ngspice 45 (/usr/local/bin/ngspice, no FARM_NGSPICE set), on the schematic. The machine's
+8 cores were shared with other designers' runs, so every time names how many ngspice runs
+were going. Time points and Newton iterations do not depend on the load, and they are the
+figures to compare between decks.
 
-| bench | simulated | run (corner) | time (min) | budget (min) | status |
-|---|---|---|---|---|---|
-| dem | 383 us transient | tt cmtop 0 / tt cmtop 1 / ss_cold / ff_hot | 6.2 / 6.1 / 5.9 / 6.0 | 4 | **missed by about 50%** |
-| held | 495 us transient | tt state 1 (Sparse, max step 50 ns, beside 4 runs) / CI's run (Sparse, 100 ns, 8 runs side by side) | 8.8 / about 8 to 10 | 4 | **missed by about 120%**; with KLU it passed 30 min in the sign-off run (doc/failures.md), so it runs with Sparse |
-| startup | 400 us transient | tt | 5.0 | (none) | |
-| idd | 246 us transient | tt | 7.9 (before the faster clock and KLU) | (none) | |
-| loops | .op and about 10 .ac | tt | 3.1 | (none) | |
-| noise | .op and .noise | tt | 0.2 | (none) | |
-| ls | 4 us transient | ff_hot, VDD 3.0 V | < 0.1 | (none) | |
-| seq_tran (development) | 262 us transient | tt / ss_cold / ff_hot | 4.6 / 4.7 / 4.2 | (none) | |
-| whole `signoff run` (2026-12-21) | every row | all corners and samples | 53.4 min on 8 cores (3,205 s for the spec check), 318 CPU-min for the whole .ci/run | 200 CPU-min (25 min on 8 cores) | **missed**: 59% over in CPU, about twice the wall time |
-| whole `.ci/run` (2026-12-22, commit 350a468) | every row | all corners and samples | 48.6 min wall on 8 cores (2,852 s for the spec check); the 50 ngspice runs took 362 run-minutes (each run's wall time, one thread each, 8 side by side: dem 7.5 to 10.2, held 7.1 to 11.0, loops 5.3 to 6.6, startup 4.8 to 6.6, idd 3.3, noise 0.2 to 0.3, ls 0.1) | 200 CPU-min (25 min on 8 cores) | **missed**: about 80% over, about twice the wall time |
-| whole `.ci/run` (2026-12-22, commit cb7085e, nothing else running) | every row | all corners and samples | 34.2 min wall on 8 cores (1,997 s for the spec check); 250 run-minutes (dem 5.9 to 7.0, held 4.7 to 7.3, loops 3.2 to 4.3, startup 4.1 to 5.0, idd 2.9, noise 0.2, ls 0.1) | 200 CPU-min (25 min on 8 cores) | **missed**: about 25% over in CPU, 37% in wall time |
+## 1. Budgets
 
-Why dem and held miss: each time point of the whole circuit costs about 2.3 ms of device
-evaluation (about 700 MOS devices with the kit's BSIM4 models: the 23 level shifters and
-24 kit buffers are half of them) and a boundary's switching events force small steps.
-Measured on 40 us of dem at tt, run alone: 57.7 s with a kit buffer on CLK and a PULSE
-clock, 18.7 s without the input buffer (the logic inputs now go straight to the bridges),
-and KLU in place of Sparse cut the rest by about a quarter (28.9 s against 39.4 s, both
-beside other runs). The clock is now a squashed sine (no breakpoints): 1,743 time points
-against 2,842 for the same 40 us. What remains: fewer devices per phase (a buffer shared
-by the phases that switch together is not possible: each phase is its own line), or a
-looser reltol, which the numerics budget forbids without a reltol study.
+The budgets are those of the architecture document (Budgets of the rows, Simulation).
 
-Runs that made these figures: build/sim/lead_* folders of the session of 2026-12-21 and
-the clean-clone `.ci/run` of the same day (55 min wall, 318 CPU-min; not committed); the
-two clean-clone `.ci/run`s of 2026-12-22 (run times from their run folders' file times, so
-under the load of 8 runs side by side, upper bounds of a run alone; the first shared the
-machine with a few short block runs of this session, the second ran alone and gave the
-same figures). On a 2-core machine the first cut's run would have taken about 2.7 hours,
-and today's 250 run-minutes would still take over 2 hours (estimated, not run), over CI's
-2 hours: the bench times must come down before the project can move to such a machine.
+| item | budget |
+|---|---|
+| one `dem` run | 4 CPU-minutes |
+| one `held` run | 4 CPU-minutes |
+| the whole `.ci/run`, with the extracted core, the model bench, the flow and every fault | 200 CPU-minutes (25 minutes on 8 cores, under 110 on 2) |
+
+## 2. Where the time goes
+
+The first table gives the `rusage` figures of the decks as committed at 21b0112, run at tt
+(`--samples 0`, dem at `--at cmtop=0`, held at `--at state=1`) on the netlists of that
+commit (runs build/sim/time_dem0, time_held0, time_startup0 and time_idd0). Other runs
+gives the number of other ngspice runs on the machine when the run started and when it
+ended.
+
+| bench | time points | accepted | rejected | iterations (operating point + transient) | CPU s | device load (s) | factor + solve (s) | other runs |
+|---|---|---|---|---|---|---|---|---|
+| dem | 19,010 | 14,960 | 3,883 | 4,002 + 73,167 | 371.6 | 271.2 | 47.8 | 2, 4 |
+| held | 10,009 | 8,667 | 1,320 | 17,832 + 42,111 | 422.7 | 203.2 | 100.1 | 2, 3 |
+| startup | 19,097 | 15,058 | 3,866 | 147 + 72,321 | 400.5 | 306.3 | 49.5 | 4, 8 |
+| idd | 12,210 | 9,606 | 2,494 | 2,714 + 45,684 | 289.8 | 210.5 | 34.1 | 3, 8 |
+
+Three causes stand out.
+
+- ngspice sets trtol to 1 for the whole circuit as soon as it holds an XSPICE device (every
+  log says "Reducing trtol to 1 for xspice 'A' devices"). The sequencer's bridges are such
+  devices, so every analog node was held to a truncation error seven times tighter than
+  ngspice's default. The control variable xtrtol sets it back.
+- The steps collapse after every event. The sequencer's outputs leave the dac bridges with
+  0.2 ns edges, which are breakpoints, and after a breakpoint ngspice restarts with a step
+  of a tenth of the distance to the next one. Over the first 60 us of dem the median step
+  was 0.39 ns, and 1,246 of 2,074 accepted points lay in the first 3 us of a step (the
+  boundary). Between events the 100 ns maximum step sets the pace at 10 points a
+  microsecond, which is all of held after the state is entered.
+- held has no operating point (design review F9). With Sparse, gmin stepping and source
+  stepping both fail and ngspice falls back to its transient operating point, twice.
+  That takes 17,832 iterations, 30% of the run, before the transient starts.
+
+Device evaluation takes half (held) to three quarters (dem) of the time. The Sparse solver that held uses costs
+about 2.4 ms an iteration in factor and solve, against 0.65 ms for KLU in dem.
+
+## 3. Cuts
+
+Each cut was tried on a copy of the deck (build/sim/time_decks, build/sim/time_frozen) and
+kept only where the figures stayed within a small share of their margins. The slice runs
+cover the first 60 us of dem (build/sim/time_dem_s0 as committed, then s1 xtrtol, s2 xtrtol
+and gear, s3 gear, s4 xtrtol and 200 ns, s5 xtrtol and chgtol) or 40 us of held
+(time_held_s1). s0 ran on the committed core, the others on the work tree's core without
+its wire loads. The full runs are those of section 4, with time_held2k for KLU.
+
+| cut | bench | effect | kept |
+|---|---|---|---|
+| `set xtrtol=7` before `tran` | dem, held, startup, idd | dem slice: 2,601 time points and 10,100 iterations down to 1,440 and 6,635 | yes |
+| unused vectors no longer saved (i(Vvdd), v(INP), v(INN)) | dem | no measurable time | yes |
+| `tran ... uic`, no operating point | held | the 17,832 operating-point iterations go, the figures agree to five digits | yes |
+| maximum step 250 ns | held | 34,272 iterations down to 28,588, settle_us 0.1 us longer | yes |
+| maximum step 200 ns | dem | slice: 6,112 against 6,635 iterations | no, since the clock's edges would move by up to 200 ns inside the measured cycles |
+| `.options chgtol=1e-13` | dem | 51,977 iterations down to 45,392, offset_uv back to the committed deck's -0.500 uV | yes |
+| `.options method=gear` | dem | slice: 1,794 time points against 1,440 with trapezoidal, no faster | no |
+| KLU in place of Sparse | held | not finished after 9.7 minutes, where the same deck with Sparse took 7.3 under a similar load | no |
+| `optran 0 0 0`, straight to the transient operating point | held | slice: its second transient operating point had not finished after 4.5 minutes | no |
+| a shorter held transient | held | the tests fix the run at 495 us | not tried |
+
+The clock in benches/lib/clock.spice is left as it is. Its squashed sine has no
+breakpoints, and the edges that cost time are the sequencer's output events, which
+follow from the circuit. The adc bridge on CLK sees an edge only at the next time point,
+so the sequencer's events land up to one maximum step (100 ns in dem, 250 ns in held
+before the entry) after the clock's edge.
+
+## 4. Before and after
+
+The next table compares each bench before and after the cuts, at tt, on the netlists of
+commit 21b0112 (copies in build/sim/time_frozen/spice). Other runs gives the number of
+other ngspice runs on the machine when the run started and when it ended.
+
+| bench | deck | time points | rejected | iterations | CPU s | other runs | figures | run |
+|---|---|---|---|---|---|---|---|---|
+| dem | committed | 19,010 | 3,883 | 77,169 | 371.6 | 2, 4 | offset_uv -0.500, gain_err_pct -0.00325, gain_vv 10.0023 | build/sim/time_dem0, 04:54 |
+| dem | committed, at a quieter time | 19,010 | 3,883 | 77,169 | 302.5 | 2, 4 | the same as above | build/sim/time_lone_dem0f, 05:53 |
+| dem | xtrtol, fewer vectors | 10,264 | 1,101 | 51,977 | 296.3 | 5, 4 | offset_uv -0.450, gain_err_pct -0.00325, gain_vv 10.0023 | build/sim/time_dem1, 05:07 |
+| dem | the same, at a quieter time | 10,264 | 1,101 | 51,977 | 167.7 | 2, 2 | the same as above | build/sim/time_lone_dem1, 05:48 |
+| dem | the same, again | 10,264 | 1,101 | 51,977 | 259.9 | 0, 3 | the same as above | build/sim/time_alone_dem1, 06:05 |
+| dem | cut (xtrtol, fewer vectors, chgtol) | 8,059 | 495 | 45,392 | 245.4 | 4, 1 | offset_uv -0.500, gain_err_pct -0.00325, gain_vv 10.0023 | build/sim/time_dem2, 06:10 |
+| dem | cut, again | 8,059 | 495 | 45,392 | 213.9 | 3, 1 | the same as above | build/sim/time_alone_dem2, 06:17 |
+| held | committed | 10,009 | 1,320 | 59,943 | 422.7 | 2, 3 | settle_us 18.963, pm_deg 85.127, bw_khz 80.413 | build/sim/time_held0, 04:54 |
+| held | committed, at a quieter time | 10,009 | 1,320 | 59,943 | 397.6 | 4, 0 | the same as above | build/sim/time_lone_held0f, 05:59 |
+| held | xtrtol only | 7,108 | 376 | 51,442 | 432.2 | 5, 4 | settle_us 18.957, pm_deg 85.127, bw_khz 80.413 | build/sim/time_held1, 05:08 |
+| held | xtrtol, uic | 7,180 | 390 | 34,272 | 302.3 | 2, 8 | settle_us 18.957, pm_deg 85.127, bw_khz 80.413 | build/sim/time_heldu, 05:28 |
+| held | cut (xtrtol, uic, 250 ns) | 4,361 | 400 | 28,588 | 212.8 | 7, 7 | settle_us 19.055, pm_deg 85.062, bw_khz 80.478 | build/sim/time_heldmu, 05:34 |
+| held | cut, at a quieter time | 4,361 | 400 | 28,588 | 127.5 | 2, 2 | the same as above | build/sim/time_lone_heldmu, 05:51 |
+| held | cut, again | 4,361 | 400 | 28,588 | 225.5 | 3, 2 | the same as above | build/sim/time_alone_heldmu, 06:10 |
+| startup | committed | 19,097 | 3,866 | 72,468 | 400.5 | 4, 8 | settle_us 26.745 | build/sim/time_startup0, 05:26 |
+| startup | cut (xtrtol) | 10,474 | 1,118 | 47,789 | 252.8 | 8, 7 | settle_us 26.738 | build/sim/time_startup1, 05:33 |
+| idd | committed | 12,210 | 2,494 | 48,398 | 289.8 | 3, 8 | idd_ua 207.15 | build/sim/time_idd0, 05:29 |
+| idd | cut (xtrtol) | 6,601 | 715 | 32,278 | 156.1 | 7, 6 | idd_ua 207.15 | build/sim/time_idd1, 05:37 |
+
+The held cut was checked at a second corner and state as well, against the committed deck.
+
+| held, ss_cold, state 4 | time points | rejected | iterations | CPU s | other runs | figures | run |
+|---|---|---|---|---|---|---|---|
+| committed | 10,545 | 1,477 | 52,555 | 276.6 | 6, 4 | settle_us 19.304, pm_deg 84.079, bw_khz 82.456 | build/sim/time_held0f_ss4, 05:41 |
+| cut | 4,927 | 588 | 30,197 | 156.4 | 5, 5 | settle_us 19.411, pm_deg 83.996, bw_khz 82.528 | build/sim/time_heldf_ss4, 05:40 |
+
+There the cut moves settle_us by 0.11 us (0.13% of its margin), pm_deg by 0.08 deg (0.24%)
+and bw_khz by 0.07 kHz (0.17%).
+
+## 5. Numerics
+
+Each figure must move by less than 10% of its margin to the limit when reltol is cut
+tenfold. No deck sets reltol, so it is ngspice's 1e-3. The study ran each cut deck at tt
+at 1e-3 and again with `.options reltol=1e-4`, on the same netlists.
+
+| bench | figure | reltol 1e-3 | reltol 1e-4 | change | margin | change over margin |
+|---|---|---|---|---|---|---|
+| dem | offset_uv | -0.500 uV | -0.250 uV | 0.25 uV | 49.50 uV | 0.5% |
+| dem | gain_err_pct | -0.00325% | -0.00313% | 0.00013 pp | 0.0968 pp | 0.1% |
+| dem | gain_vv | 10.0023 | 10.0023 | under 0.0001 | 0.098 | under 0.1% |
+| held | settle_us | 19.055 us | 19.028 us | 0.027 us | 80.9 us | 0.03% |
+| held | pm_deg | 85.062 deg | 85.060 deg | 0.002 deg | 35.06 deg | 0.01% |
+| held | bw_khz | 80.478 kHz | 80.478 kHz | 0 | 40.48 kHz | 0% |
+
+The reltol 1e-4 runs took 318 s (dem, 12,683 time points) and 237 s (held, 8,079), in
+build/sim/time_dem2r and build/sim/time_heldmur. The dem deck without chgtol moved by 0.20
+uV and 0.00025 pp (build/sim/time_dem1, time_dem1r). The held deck with xtrtol alone gave
+settle_us 18.941, pm_deg 85.127 and bw_khz 80.413 at reltol 1e-4 (build/sim/time_held1r),
+against 18.957, 85.127 and 80.413 at 1e-3.
+
+## 6. Whole CI runs
+
+The whole `.ci/run` has been timed three times on a clean clone, each before these cuts.
+
+| run | wall time on 8 cores | ngspice run-minutes | budget | status |
+|---|---|---|---|---|
+| 2026-12-21 | 55 min (53.4 for `signoff run`) | 318 CPU-minutes | 200 | missed by 59% |
+| 2026-12-22, commit 350a468, beside a few short block runs | 48.6 min | 362 (dem 7.5 to 10.2, held 7.1 to 11.0, loops 5.3 to 6.6, startup 4.8 to 6.6, idd 3.3) | 200 | missed by 81% |
+| 2026-12-22, commit cb7085e, alone | 34.2 min | 250 (dem 5.9 to 7.0, held 4.7 to 7.3, loops 3.2 to 4.3, startup 4.1 to 5.0, idd 2.9, noise 0.2, ls 0.1) | 200 | missed by 25% |
+
+A run makes 50 ngspice runs: 18 of dem, 18 of held, 3 each of loops, startup and noise, 4
+of ls and one of idd. Scaling the last run's bench times by the iterations that the cuts
+save (dem 0.59, held 0.48, startup 0.66, idd 0.67) gives about 145 run-minutes. This is
+an estimate, since the cut decks have not been through a whole `.ci/run`.
+
+## 7. What is left
+
+- A clean-clone `.ci/run` with the cut decks, to replace the estimate of section 6.
+- The held cut was checked at tt in state 1 and at ss_cold in state 4 only, and the dem cut
+  at tt with cmtop 0 only.
+- held still pays 2 ms an iteration in Sparse. Why KLU is slower on this deck is not known.
+- dem spends 4,002 iterations in its operating point. uic would save them but changes the
+  warm-up cycle, and was not tried.
+- Since dd17fc5 the sign-off simulates the extracted core in place of ppp_gm and ppp_sw.
+  Its capacitors change the time of every whole-chip run, and the cut decks have not been
+  timed on it.
+- The model bench and the four faults are not built yet, and their time is not known.
+- The times were taken beside none to eight other ngspice runs on the 8 cores, and the
+  same run's CPU time moved by up to 1.8 times with the load (dem before chgtol, 167.7 to
+  296.3 s). Beside the eight runs of a CI run, a dem run may still pass 4 CPU-minutes,
+  and held comes close (225.5 s beside three runs).
