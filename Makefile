@@ -2,7 +2,7 @@
 #   make demo     the main job: the rotating amplifier at typical (cmtop 0), prints offset
 #                 and gain, and draws OUT and FB over a DEM cycle (build/demo/dem_cycle.png)
 #   make test     the tests: the measurement helpers, the held vectors, the sequencer check
-#   make signoff  the whole sign-off (`signoff run`), as CI runs it
+#   make signoff  the whole sign-off (`signoff run` on the core and the whole amplifier)
 #   make blocks   each block's own benches at typical, while designing
 #   make build    the cosim library, the held-state phase vectors and the drawn core's GDS
 # Each target sets up what it needs on a fresh machine (a Python venv in build/venv with
@@ -39,6 +39,7 @@ demo: setup build
 	python python/plot_dem.py build/demo/sim build/demo/dem_cycle.png "extracted core"
 
 signoff: setup build
+	signoff run signoff/ppp_core.toml
 	signoff run signoff/skylark_trio.toml
 
 BLOCK_BENCHES := bias:bias bias:bias_su core:gm_dc core:az_tran core:az_loops \
