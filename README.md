@@ -12,10 +12,11 @@ sequencer is synthesisable SystemVerilog that runs inside the ngspice transient 
 d_cosim and Verilator. The technique follows S. Sakunia, "Ping-Pong-Pang Instrumentation
 Amplifier", MSc thesis, Delft University of Technology, 2010.
 
-This is the first cut: every analog block on transistors (hand-written SPICE, schematic
-with junction areas and estimated wire loads), the sequencer rotating the stages in the
-transient. Nothing is drawn or extracted yet; the rows that the specification states on
-extracted transistors are judged here on the schematic, and say so.
+Every analog block is on transistors. The core (ppp_core: the three Gm stages and their
+switches) is drawn in Magic Tcl, DRC-clean and LVS-matched, and its extracted netlist
+(capacitance only) stands in every row of the whole amplifier; the other blocks are
+hand-written schematics with junction areas and estimated wire loads. The sequencer rotates
+the stages in every transient.
 
 ## Block diagram
 
@@ -34,54 +35,69 @@ file; levels `ppp_core` (the block to be drawn), `ppp_analog`, `skylark_trio`.
 
 ## Results
 
-Figures on the schematic (the leaves' hand-written netlists with junction areas and
-estimated wire loads). Nothing is extracted yet, so the rows that the specification
-states on extracted transistors are judged here on the schematic. Every figure below is
-from the whole `signoff run signoff/skylark_trio.toml` that `.ci/run` made on a clean
-clone on 2026-12-22 at commit 350a468 (verdict SIGNOFF OPEN, spec 16 of 24 items passed;
-its table is build/signoff/skylark_trio/spec/table.md; the run at commit cb7085e gave the
-same figures), over the three locked corners,
-both input common modes and three mismatch samples where the row asks for them.
+The figures below come from `signoff run signoff/skylark_trio.toml` and `signoff run
+signoff/ppp_core.toml` in the work tree on 2026-12-22 (commit 54a3883 with the
+configuration as committed after it), on the extracted core, over the three locked corners,
+both input common modes and three mismatch samples where the row asks for them. signoff
+labels them "on the schematic" because the configuration is of kind models; the core in
+them is the extracted one. No clean-clone `.ci/run` was timed in this issue.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| function_tt: gain over a DEM cycle at typical | 9.9 to 10.1 V/V | 9.9915 to 10.004 | tt, both CMs, 3 samples | **met** |
-| function: the same at every corner | 9.9 to 10.1 V/V | 9.9904 to 10.016 | ff_hot cmtop 0 | met |
-| offset, DEM-cycle average | +/-50 uV | +13.9 uV (-2.7 to +13.9) | ff_hot cmtop 0, sample 1 | met |
-| gain: FB over input, less one | +/-0.1% | +0.139% (-0.052 to +0.139) | ff_hot cmtop 0, sample 3 | **not met**: pending |
-| phase margin, each held state | >= 50 deg | 84.1 deg | ss_cold state 1 | met |
-| closed-loop bandwidth, each held state | >= 40 kHz | 75.9 kHz | ff_hot state 1 | met |
-| settling to 0.01%, each held state | <= 100 us | 21.7 us (18.1 to 21.7) | ff_hot | met |
-| internal loops' phase margin | >= 45 deg | 62.0 deg (ppp_out's own loop) | ss_cold | met |
-| start-up to 1% | <= 500 us | 40.0 us (24.3 to 40.0) | ss_cold | met |
-| supply current | <= 600 uA | 207 uA | tt | met |
-| noise (stretch) | <= 40 nV/rtHz | 57.9 nV/rtHz (36.3 at best) | ff_hot | missed, stretch: gates nothing |
-| model agreement | +/-0.02 pp | not measured | | pending: the model is not built |
-| sequencer bench, reset test, flow (six rows) | see the lock | not measured | | pending: not built |
-| project rows: level shifter at the F8 crossings | delay <= 150 ns, skew <= 312 ns | 2.97 ns, 2.28 ns | ss_cold at VDD 3.0 V | met |
-| project rows: AZ-state CM loop in SHT / NUL / open, CMFB in the dead band (issue 4, case 3) | >= 50 deg | 65.2 deg (open) | ff_hot | met |
+| offset, DEM-cycle average (from OUT) | +/-50 uV | +22.3 uV (-2.3 to +22.3) | ff_hot cmtop 0, sample 2 | met |
+| gain: FB over input, less one | +/-0.1% | +0.123% (-0.055 to +0.123) | ff_hot cmtop 0, sample 3 | **not met**: pending after three attempts |
+| function_tt, gain at typical | 9.9 to 10.1 V/V | 9.9899 to 9.9999 | tt, both CMs | met |
+| function, every corner | 9.9 to 10.1 V/V | 9.9898 to 10.013 | ff_hot cmtop 0 | met |
+| phase margin, each held state | >= 50 deg | 83.3 deg (83.3 to 84.8) | ss_cold state 2 | met |
+| closed-loop bandwidth, each held state | >= 40 kHz | 76.5 kHz (76.5 to 83.6) | ff_hot state 4 | met |
+| settling to 0.01%, each held state | <= 100 us | 22.1 us (18.0 to 22.1) | | met |
+| internal loops' phase margin | >= 45 deg | not measured in that run (see below) | | first cut: 62.0 deg |
+| start-up to 1% | <= 500 us | 37.4 us (24.9 to 37.4) | | met |
+| supply current | <= 600 uA | 207.7 uA | tt | met |
+| noise (stretch) | <= 40 nV/rtHz | 57.2 nV/rtHz (36.2 to 57.2) | ff_hot | missed, stretch: gates nothing |
+| level shifter at the F8 crossings | delay <= 150 ns, skew <= 312 ns | 2.97 ns, 2.28 ns | ss_cold at VDD 3.0 V | met |
+| core_gain (ppp_core.toml) | +/-0.1% | +0.144% (+0.142 to +0.144 at ff_hot) | ff_hot, sample 2 | **not met**: pending |
+| coupling of a 5 V control to an auto-zero pair (ppp_core.toml) | <= 0.1 fF | 0.045 fF | sht_*_hb on op/on | met |
+| model, sequencer bench, reset test, flow | see the lock | not built | | pending (issue 7) |
 
-The offset row was missed in the first cut (up to +258 uV with mismatch): the feedback
-stage's gates were swapped with its outputs straight, so the working stages' residuals
-added instead of cancelling over the DEM cycle; the feedback stage now works with its
-outputs crossed (doc/failures.md). The gain row misses at ff_hot with the input CM at
-0 V: impact ionisation in the Gm tail's cascode and the input pair's gm at low drain
-voltage (signoff/pending, second attempt).
+The `loops` bench did not run in that sign-off run: its single-stage assemblies instantiate
+ppp_gm and ppp_sw, which the configuration no longer supplied once ppp_core was listed
+extracted. Both are listed again as schematic leaves for those assemblies; the fix was
+checked with one `loops` run at tt before the stop, and the whole sign-off run with it is
+CI's. The planted output-stage fault is caught through `loops`, so it failed in the same
+run for the same reason.
 
-The held bench's operating point converges only by ngspice's transient fallback (signoff
-notes it): the holding integrators have no DC point (design review F9), and the transient
-from the running sequence, not that point, sets the state that the figures measure.
+The gain row misses at ff_hot with the input CM at 0 V. The input devices' gm falls with
+their Vds there and the bias tail rises, which DEM does not cancel. The third attempt (a
+drain loop that holds each input device's Vds, and a two-cascode tail) met the row on the
+schematic and core_gain on its own extracted core, but its stage rang at 7.2 MHz in a held
+state at ff_hot, so it was not adopted (signoff/pending, doc/failures.md).
 
-The main job's plot, OUT and FB over the measured +40 mV DEM cycle (schematic, tt, cmtop
-0, no mismatch; `make demo`, that is `signoff sim signoff/skylark_trio.toml dem --corner tt
---samples 0 --at cmtop=0`, drawn by python/plot_dem.py, session of 2026-12-22): gain
-10.0023 V/V, offset -0.50 uV. The spikes are the boundaries: OUT moves by up to 0.8 mV for
-about 2 us around each dead band, and FB dips while the incoming feedback stage's gates
-(about 1.5 pF) charge through the divider. With mismatch the steps differ (each stage's
-gm and residual offset), and the cycle's average cancels them: at ss_cold the step gains
-spread by up to 2.7% and the step offsets by up to 240 uV (doc/review.md, issue 4 case 1).
+The input offset is offset_uv, read from OUT: OUT - REF over the gain is what a user of
+the amplifier sees. FB differs from it because the incoming feedback stage's gate charge
+flows through the divider at each change of feedback stage (FB dips by up to 34 mV for
+about 100 ns); that current drops across the 9 Ru leg, so FB reads a few uV to 18 uV off.
+
+With mismatch the six states' gains differ, and OUT steps from state to state: by up to
++/-7 mV (1.75% of 400 mV) at ff_hot, CM 0, sample 3, settling with a time constant of
+about 2 us after each boundary. That figure was read from the waveforms of the first
+cut's clean-clone CI run (schematic) and was not measured again on the extracted core.
+The DEM cycle's average cancels the steps; an ADC that samples in step with SYNC over
+whole cycles sees the average.
+
+The main job's plot, OUT and FB over the measured +40 mV DEM cycle (schematic, first cut,
+tt, cmtop 0, no mismatch; `make demo`, drawn by python/plot_dem.py): gain 10.0023 V/V,
+offset -0.50 uV. `make demo` now draws the same plot on the extracted core.
 
 ![OUT and FB over a DEM cycle](doc/dem_cycle.png)
+
+The drawn core, 381 x 375 um (doc/ppp_core_layout.png, drawn from the built GDS by
+python/plot_layout.py): three stage columns, each input pair a 2 x 2 common centroid with
+end dummies in one n-well on its tail, the auto-zero pairs between VSS tracks and the 5 V
+controls in channels of their own. DRC 0, LVS match, 10.6 pF of extracted wiring
+capacitance (signoff run of ppp_core.toml, 2026-12-22).
+
+![ppp_core layout](doc/ppp_core_layout.png)
 
 What is not met or not built is listed, with figures and reasons, in `signoff/pending`.
 
@@ -94,7 +110,7 @@ simulates every bench at the corners and mismatch samples that the locked limits
 (`signoff/skylark_trio.limits.toml`, a copy of the specification's lock) name, and its
 last line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
 everything that failed is on the list of what is not yet met, `signoff/pending`, which CI
-prints; this first cut ends OPEN.
+prints; the present design ends OPEN.
 
 ## Use
 

@@ -65,7 +65,7 @@ that slope at tt and ss_cold (-0.008 / +0.010% at tt), but not at ff_hot (-0.09%
 ## ppp_gm: gm below its budget
 gm_dc (tt) gives 124 uS at 12 uA, against >= 140 uS (design review F11): with the well on
 the source the slope factor is about 1.85 here. Not fixed in this cut: 14 uA of tail
-would give about 146 uS. Listed as a miss in doc/review.md.
+would give about 146 uS. Listed as a miss in doc/design_review.rst.
 
 ## ppp_cmfb and ppp_div (helper's first cut)
 - cmfb_ac's PHO-open case was not open: `alter @vphob[dc] = $&vdd` did nothing because
@@ -127,3 +127,47 @@ crossed on FBK; the sequencer closes a leaving stage's SHT at h1, when its gate 
 opens, so that its outputs never float. Same run and sample: -0.60 to +0.55 uV over the
 three tt samples (cmtop 0), gain within 0.02%; the clean-clone CI run of 2026-12-22:
 -2.7 to +13.9 uV over every corner, both input CMs and three samples (offset row met).
+
+## ppp_gm and ppp_bias, the gain row's third attempt: stable gain, unstable held state
+Seen while curing the gain row at ff_hot, CM 0 (issue 6, session of 2026-12-22, schematic,
+runs build/sim/gain_*). The attempt held each input device's drain at the input CM plus
+about 0.3 V with a loop per side, and split the bias tail over two cascodes. Its failures,
+in the order met:
+- The drain loop's sense devices, gates on the CM and drains at the cascode gate's level,
+  had their drains above their sources at CM 0: the loop saturated and gm fell 1.2 to 2.3%.
+  Fixed with followers to VSS as the CM reference and the sense gate on the drain.
+- Without the fold booster, the fold node's 1/gm let the sinks' output conductance take
+  18% of gm. The booster was kept.
+- A 0.65 pF Miller capacitor with 0.35 uA of sense current settled in about 2 us, so the
+  drains' charge came from INN during AZI: INP and INN differed by 41 nA and the offset was
+  61.6 uV at ff_hot, cmtop 0. Degenerated 1.5 uA sense currents brought it to 9.6 uV.
+- A fold level of 0.15 V under-saturated the sinks, and the booster's noise reached the
+  output (73.5 nV/rtHz). Back to 0.2 V.
+- The booster and drain loops together peaked gm(f) by 1.5 to 2 times near 5 MHz. The
+  booster capacitors went from 8 x 8 to 14 x 14 um.
+- gm_dc's ideal tail source drove the operating point to 104 V. The bench's stand-in tail
+  now falls to zero within 50 mV of VDD.
+- Not fixed: held at ff_hot, state 1, with +40 mV held, rang at 1.8 MHz (about 10 uV on
+  OUT), so pm40_deg read -170 deg and settling took 60.9 us. The drain loop alone has 88 to
+  91 deg at a 0.9 to 1.4 MHz crossover on the block bench, so the ringing needs the chip
+  around it. The stage was not adopted, and the first cut's stage and bias stay. The
+  attempt's gain figures are in signoff/pending (skylark_trio:spec:gain).
+
+## ppp_core layout: first drafts of the Magic script
+Seen in `make layout` and `signoff run signoff/ppp_core.toml` while drawing the core:
+- A helper procedure named `snap` replaced Magic's own command of that name. Renamed.
+- About 24,000 via-enclosure errors: each via now gets its own 0.4 um metal pads.
+- 54 metal-4 minimum-area errors on short spine stubs: spines are at least 1 um long.
+- The global-net map read VDD as VSS, so LVS found the PMOS bodies on VSS. Fixed.
+- Stage port labels were skipped by a wrong condition, so pex found unlabelled ports.
+- The kit's snaked res_high_po has no contacts at its ends, so the resistors are drawn as
+  straight segments joined in metal 1, and the generator's `w` is a finger's width, so the
+  script divides the table's total width by nf.
+
+## Benches: ngspice tightened trtol beside the sequencer's bridges
+Seen in `rusage all` of dem, held, startup and idd (doc/timing.md): ngspice set trtol to 1
+for the whole circuit because it holds XSPICE devices, and held spent 30% of its
+iterations in a failing operating point. Fix: `set xtrtol=7` in every transient deck,
+held from `uic` with a 250 ns maximum step, dem with chgtol 1e-13. dem went from 77,169 to
+45,392 iterations and held from 59,943 to 28,588, with every figure moving by under 0.5%
+of its margin (reltol study in doc/timing.md).
