@@ -51,7 +51,7 @@ them is the extracted one. No clean-clone `.ci/run` was timed in this issue.
 | phase margin, each held state | >= 50 deg | 83.3 deg (83.3 to 84.8) | ss_cold state 2 | met |
 | closed-loop bandwidth, each held state | >= 40 kHz | 76.5 kHz (76.5 to 83.6) | ff_hot state 4 | met |
 | settling to 0.01%, each held state | <= 100 us | 22.1 us (18.0 to 22.1) | | met |
-| internal loops' phase margin | >= 45 deg | not measured in that run (see below) | | first cut: 62.0 deg |
+| internal loops' phase margin | >= 45 deg | 63.0 deg at tt (one `loops` run after the fix below) | tt, ppp_out's own loop | met at tt; the other corners are CI's |
 | start-up to 1% | <= 500 us | 37.4 us (24.9 to 37.4) | | met |
 | supply current | <= 600 uA | 207.7 uA | tt | met |
 | noise (stretch) | <= 40 nV/rtHz | 57.2 nV/rtHz (36.2 to 57.2) | ff_hot | missed, stretch: gates nothing |
@@ -63,7 +63,8 @@ them is the extracted one. No clean-clone `.ci/run` was timed in this issue.
 The `loops` bench did not run in that sign-off run: its single-stage assemblies instantiate
 ppp_gm and ppp_sw, which the configuration no longer supplied once ppp_core was listed
 extracted. Both are listed again as schematic leaves for those assemblies; the fix was
-checked with one `loops` run at tt before the stop, and the whole sign-off run with it is
+checked with one `loops` run at tt before the stop (every loop met, lowest 63.0 deg,
+build/sim/lead_loops_fix), and the whole sign-off run with it is
 CI's. The planted output-stage fault is caught through `loops`, so it failed in the same
 run for the same reason.
 
