@@ -140,18 +140,41 @@ against 18.957, 85.127 and 80.413 at 1e-3.
 
 ## 6. Whole CI runs
 
-The whole `.ci/run` has been timed three times on a clean clone, each before these cuts.
+The whole `.ci/run` has been timed four times on a clean clone. The first three ran before
+the cuts of section 3 and on the schematic core.
 
-| run | wall time on 8 cores | ngspice run-minutes | budget | status |
+| run | wall time on 8 cores | CPU time of the whole run | ngspice run-minutes | budget | status |
+|---|---|---|---|---|---|
+| 2026-12-21 | 55 min (53.4 for `signoff run`) | not taken | 318 | 200 | missed by 59% |
+| 2026-12-22, commit 350a468, beside a few short block runs | 48.6 min | not taken | 362 (dem 7.5 to 10.2, held 7.1 to 11.0, loops 5.3 to 6.6, startup 4.8 to 6.6, idd 3.3) | 200 | missed by 81% |
+| 2026-12-22, commit cb7085e, alone | 34.2 min | not taken | 250 (dem 5.9 to 7.0, held 4.7 to 7.3, loops 3.2 to 4.3, startup 4.1 to 5.0, idd 2.9, noise 0.2, ls 0.1) | 200 | missed by 25% |
+| 2026-12-22, commit d6bad3b (cut decks, extracted core, faults layout_xnstn_net and out_cm2_width) | 18.5 min | 98.9 CPU-minutes (user 5,882 s, system 47 s) | 109 | 200 | met, with 51% of the budget |
+
+The last run was timed with `/usr/bin/time -v bash .ci/run` in /work/cirun, with an empty
+HOME and CI=true, beside two or three short jobs of other work on the same machine (an
+OpenROAD flow on two cores and single ngspice runs). The run-minutes of each bench are the
+wall times of its run folders (from the deck's creation to the end of its log), with one
+ngspice thread a run and as many runs side by side as signoff schedules.
+
+| configuration | bench | runs | run-minutes | shortest and longest run |
 |---|---|---|---|---|
-| 2026-12-21 | 55 min (53.4 for `signoff run`) | 318 CPU-minutes | 200 | missed by 59% |
-| 2026-12-22, commit 350a468, beside a few short block runs | 48.6 min | 362 (dem 7.5 to 10.2, held 7.1 to 11.0, loops 5.3 to 6.6, startup 4.8 to 6.6, idd 3.3) | 200 | missed by 81% |
-| 2026-12-22, commit cb7085e, alone | 34.2 min | 250 (dem 5.9 to 7.0, held 4.7 to 7.3, loops 3.2 to 4.3, startup 4.1 to 5.0, idd 2.9, noise 0.2, ls 0.1) | 200 | missed by 25% |
+| ppp_core | core | 9 | 3.8 | 0.32 to 0.58 |
+| ppp_core | DRC, LVS and extraction | 1 each | 0.9 | |
+| ppp_core | fault layout_xnstn_net (LVS) | 1 | 0.3 | |
+| skylark_trio | dem | 18 | 32.3 | 1.60 to 2.06 |
+| skylark_trio | held | 18 | 35.8 | 1.54 to 2.54 |
+| skylark_trio | loops | 3 | 12.2 | 3.41 to 4.62 |
+| skylark_trio | startup | 3 | 6.7 | 2.08 to 2.40 |
+| skylark_trio | idd | 1 | 1.7 | |
+| skylark_trio | noise | 3 | 0.7 | 0.20 to 0.28 |
+| skylark_trio | ls | 4 | 0.2 | 0.05 |
+| skylark_trio | fault out_cm2_width (loops at three corners) | 3 | 10.6 | 3.05 to 4.13 |
 
-A run makes 50 ngspice runs: 18 of dem, 18 of held, 3 each of loops, startup and noise, 4
-of ls and one of idd. Scaling the last run's bench times by the iterations that the cuts
-save (dem 0.59, held 0.48, startup 0.66, idd 0.67) gives about 145 run-minutes. This is
-an estimate, since the cut decks have not been through a whole `.ci/run`.
+The CPU time of the whole run (98.9 minutes) is below the sum of the run-minutes (about
+105 for skylark_trio alone) because a run's wall time includes its waits for a core. A dem
+run now takes 1.6 to 2.1 minutes and a held run 1.5 to 2.5 against 4 CPU-minutes each.
+The `signoff run` of skylark_trio took 742 s for its rows and 263 s for its fault; that of
+ppp_core took 126 s.
 
 ## 7. What is left
 
