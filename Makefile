@@ -1,12 +1,8 @@
-# skylark-trio: the user's verbs.
-#   make demo     the main job: the rotating amplifier at typical (cmtop 0), prints offset
-#                 and gain, and draws OUT and FB over a DEM cycle (build/demo/dem_cycle.png)
-#   make test     the tests: the measurement helpers, the held vectors, the sequencer check
-#   make signoff  the whole sign-off (`signoff run` on the core and the whole amplifier)
-#   make blocks   each block's own benches at typical, while designing
-#   make build    the cosim library, the held-state phase vectors and the drawn core's GDS
-# Each target sets up what it needs on a fresh machine (a Python venv in build/venv with
-# requirements.txt); the EDA tools (ngspice, Verilator, Icarus, signoff) are the machine's.
+# ------------------------------------------------------------------------------
+# Makefile  build, tests, demo and sign-off of skylark-trio
+# ------------------------------------------------------------------------------
+# Each target sets up the Python venv in build/venv that it needs. ngspice, Verilator,
+# Icarus and signoff must already be installed on the machine.
 
 SHELL := /bin/bash
 VENV := build/venv
@@ -26,6 +22,9 @@ $(VENV)/.done: requirements.txt
 
 include mk/seq.mk
 include mk/layout.mk
+include mk/seq_bench.mk
+include mk/flow.mk
+include mk/sweeps.mk
 
 build: setup seq held layout
 

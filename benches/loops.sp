@@ -1,16 +1,14 @@
-* loops: the phase margin of every internal feedback loop, one pm_deg line each, by .ac on
-* the smallest assembly whose operating point the circuit itself defines (loop broken by a
-* 1e9 H inductor for DC and a 1 F capacitor for the AC test signal: T = -V(return)/V(drive)).
-*  - the summing-node CMFB (ppp_cmfb -> cmc of the two working stages -> X1/X2 common mode),
-*    in held state 1 with PHO closed, and in the dead band: PHO open with PHD closed (as
-*    from h1 to h4 of a boundary; with both open X1-X2 has no DC point) (design review F1);
-*  - ppp_out's own loop while PHO is open (OUT held on the Miller node), from its input;
-*  - the auto-zero loop, the auto-zero-state CM loop (SHT, NUL, open) and the integrator's
-*    output-CM loop: see the second part of the deck.
-* The assemblies are benches/lib/held_asm.spice (bench-level: held integrators of the
-* working stages as DC sources at 0.8 V, switch controls as DC levels).
+skylark_trio loops bench
+* ------------------------------------------------------------------------------
+* loops.sp  phase margin of every internal loop
+* ------------------------------------------------------------------------------
+* Each loop prints one pm_deg line. A loop is measured by .ac on the smallest assembly
+* whose operating point the circuit itself defines, broken by a 1e9 H inductor for DC
+* and driven through a 1 F capacitor, with T = -V(return)/V(drive).
 .include spice/ppp_core.spice
 .include benches/lib/held_asm.spice
+
+* supplies and held levels
 Vvdd VDD 0 {vdd}
 Vref REF 0 1.0
 Vazh azh 0 0.8
@@ -18,7 +16,11 @@ Vcmia cmia 0 {vdd-1.2}
 Vcmib cmib 0 {vdd-1.2}
 Vcmic cmic 0 {vdd-1.2}
 
-* --- c1: held state 1, PHO closed, CMFB loop broken at cmx
+* ==============================================================================
+* Held signal path
+* ==============================================================================
+
+* c1, held state 1 with PHO closed, CMFB broken at cmx
 Iibc1 c1ibias 0 -5u
 Bspc1 c1inp 0 v = 1.02
 Bsnc1 c1inn 0 v = 0.98
@@ -77,7 +79,10 @@ Vc1pho_h c1pho_h 0 {vdd}
 Vc1pho_hb c1pho_hb 0 0
 Vc1phd_h c1phd_h 0 0
 Vc1phd_hb c1phd_hb 0 {vdd}
-* --- c2: held state 1, PHO open and PHD closed (the dead band), CMFB loop broken at cmx
+
+* c2, dead band with PHO open and PHD closed, CMFB broken at cmx
+* PHD stays closed as from h1 to h4 of a boundary, because with both open X1-X2 has no
+* DC point (design review F1).
 Iibc2 c2ibias 0 -5u
 Bspc2 c2inp 0 v = 1.02
 Bsnc2 c2inn 0 v = 0.98
@@ -137,8 +142,9 @@ Vc2pho_hb c2pho_hb 0 {vdd}
 Vc2phd_h c2phd_h 0 {vdd}
 Vc2phd_hb c2phd_hb 0 0
 
-* --- ppp_out alone, PHO open: its own loop from its input (the Miller node) round the
-* nested Miller capacitors, broken at xn (DC: 1e12 H).
+* ppp_out alone, PHO open
+* Its own loop runs from the Miller node round the nested Miller capacitors and is broken
+* at xn (1e12 H for DC).
 Vo_xp o_xp 0 dc 1.5 ac 1
 Vo_sh o_xnl o_out 0.1
 Lo_xn o_xnl o_xn 1e12
@@ -148,69 +154,13 @@ CoL o_out 0 10p
 Iobn 0 o_ibn 2.5u
 Iobp o_ibp 0 2.5u
 
-* ======== second part: one stage's auto-zero loops (ppp_gm + ppp_sw + ppp_int) ========
-* az_loops: loop figures of one stage's auto-zero (ppp_gm + ppp_sw + ppp_int), by .ac.
-*   pm_az_deg, ugf_az_khz : the AZ loop (stage + integrator, NUL closed), broken at the aux
-*                           pair's gates: Lbp/Lbn (1 GH) close it at DC, Cip/Cin (1 F)
-*                           inject a differential voltage; T = -v(azp-azn)/v(azpg-azng).
-*   pm_azcm_sht_deg, pm_azcm_nul_deg, pm_azcm_open_deg : the stage-CM loop (op/on CM ->
-*                           ppp_int's CM sense -> cmi -> cmc -> loads -> op/on) with SHT
-*                           closed, with NUL closed, and with both open (after NUL opens,
-*                           before AMP closes).
-*   pm_intcm_deg          : the integrator's output-CM loop (azp/azn CM -> PMOS DD pairs ->
-*                           node cmfb inside ppp_int -> output sinks -> azp/azn), in NUL.
-* CM loops by two injections at one node of the loop that only gates load downstream
-* (Middlebrook's double injection reduced to a unilateral break): run A injects a CM current
-* into the sensed node (op/on, or azp/azn) and gives H1 = v(node N)/v_cm; run B injects a
-* current into N (cmi, or cmfb inside ppp_int, reached as xi.cmfb) and gives H2 = v_cm/v(N).
-* The loop gain is T = -H1 H2, exact for a break at gates, and every other loop stays closed
-* (except the AZ loop, whose break at the aux gates is AC-grounded by Cip/Cin: it is
-* differential and does not couple to the CM loops in a symmetric circuit).
-* DC point: the bench's 1 GH inductors Lnp/Lnn from op/on to ip/in keep the NUL operating
-* point in every state (the AZ loop defines it, F9), while at AC they are open, so the
-* switches alone set the state; in the open state Lsh (1 GH) across op/on holds the outputs'
-* difference at DC only (nothing defines it in the chip but the charge left by SHT). In SHT
-* and open the aux gates are held at their NUL values through Lhp/Lhn (DC only) and the
-* integrator, whose inputs then see no difference, may sit anywhere: it takes no part in
-* the stage-CM loop in those states.
-* Wire loads as in ppp_core: 8 fF on op/on and cmc.
-* Bench stand-ins (bench only): ideal VDD, 12 uA tail, 2.5 uA ibn/ibp sources, vcmx 1.5 V,
-* vcmaz 0.8 V, REF 1.0 V, the loop-breaking L/C, switch controls as DC levels (gate side AZF).
-* switch controls: AZF closed on the gate side; output side set per state below
-* DC-only paths (see above)
-* AZ loop break at the aux gates, with a DC hold used in SHT and open
-* current injections (AC only)
-* ================= NUL =================
-* --- AZ loop ---
-* --- stage CM loop in NUL: run A (CM current into op/on), run B (current into cmi) ---
-* --- integrator output CM loop (NUL): run A into azp/azn, run B into cmfb ---
-* ================= SHT and open: aux gates held at their NUL values =================
-*   pm_az_deg, ugf_az_khz : the AZ loop (stage + integrator, NUL closed), broken at the aux
-*                           pair's gates: Lbp/Lbn (1 GH) close it at DC, Cip/Cin (1 F)
-*                           inject a differential voltage; T = -v(azp-azn)/v(azpg-azng).
-*   pm_azcm_sht_deg, pm_azcm_nul_deg, pm_azcm_open_deg : the stage-CM loop (op/on CM ->
-*                           ppp_int's CM sense -> cmi -> cmc -> loads -> op/on) with SHT
-*                           closed, with NUL closed, and with both open (after NUL opens,
-*                           before AMP closes).
-*   pm_intcm_deg          : the integrator's output-CM loop (azp/azn CM -> PMOS DD pairs ->
-*                           node cmfb inside ppp_int -> output sinks -> azp/azn), in NUL.
-* CM loops by two injections at one node of the loop that only gates load downstream
-* (Middlebrook's double injection reduced to a unilateral break): run A injects a CM current
-* into the sensed node (op/on, or azp/azn) and gives H1 = v(node N)/v_cm; run B injects a
-* current into N (cmi, or cmfb inside ppp_int, reached as xi.cmfb) and gives H2 = v_cm/v(N).
-* The loop gain is T = -H1 H2, exact for a break at gates, and every other loop stays closed
-* (except the AZ loop, whose break at the aux gates is AC-grounded by Cip/Cin: it is
-* differential and does not couple to the CM loops in a symmetric circuit).
-* DC point: the bench's 1 GH inductors Lnp/Lnn from op/on to ip/in keep the NUL operating
-* point in every state (the AZ loop defines it, F9), while at AC they are open, so the
-* switches alone set the state; in the open state Lsh (1 GH) across op/on holds the outputs'
-* difference at DC only (nothing defines it in the chip but the charge left by SHT). In SHT
-* and open the aux gates are held at their NUL values through Lhp/Lhn (DC only) and the
-* integrator, whose inputs then see no difference, may sit anywhere: it takes no part in
-* the stage-CM loop in those states.
-* Wire loads as in ppp_core: 8 fF on op/on and cmc.
-* Bench stand-ins (bench only): ideal VDD, 12 uA tail, 2.5 uA ibn/ibp sources, vcmx 1.5 V,
-* vcmaz 0.8 V, REF 1.0 V, the loop-breaking L/C, switch controls as DC levels (gate side AZF).
+* ==============================================================================
+* Auto-zero loops of one stage
+* ==============================================================================
+* The AZ loop (NUL closed), the stage-CM loop in NUL, SHT and open, and the integrator's
+* output-CM loop in NUL, on ppp_gm, ppp_sw and ppp_int as in the az_loops block bench.
+
+* bench stand-ins for bias and levels
 .param vcmx=1.5 vcmaz=0.8 vref=1.0
 Vbs vbs 0 {vdd}
 Itail vbs tail 12u
@@ -226,26 +176,38 @@ Vinn inn 0 0
 Vxp xp 0 {vcmx}
 Vxn xn 0 {vcmx}
 Vcmxs cmx 0 {vdd-1.25}
-* switch controls: AZF closed on the gate side; output side set per state below
+
+* switch controls, AZF closed and the output side set per state
 Von1 on_h 0 {vdd}
 Voff1 off_h 0 0
 Vsh sht_h 0 0
 Vshb sht_hb 0 {vdd}
 Vnl nul_h 0 {vdd}
 Vnlb nul_hb 0 0
+
+* stage, switches and integrator
 XS vdd 0 inp inn fb ref gp gn op on xp xn ip in cmc cmx cmi
 + off_h on_h off_h on_h off_h on_h on_h off_h off_h on_h sht_h sht_hb nul_h nul_hb ppp_sw
 XG vdd 0 gp gn tail op on cmc azpg azng ibng ibpg ppp_gm
 XI vdd 0 ip in azp azn op on cmi vcmx vcmaz ibni ibpi ppp_int
+* wire loads, 8 fF
 Cw_op op 0 8f
 Cw_on on 0 8f
 Cw_cmc cmc 0 8f
-* DC-only paths (see above)
+
+* DC-only paths
+* Lnp/Lnn keep the NUL operating point in every state (the AZ loop defines it, design
+* review F9) and are open at AC, so the switches alone set the state. In the open state
+* Lsh holds the outputs' difference at DC, which in the chip only SHT's charge defines.
 Lnp op ip 1e9
 Lnn on in 1e9
 Lsh op sh 1e9
 Rsh sh on 1e15
-* AZ loop break at the aux gates, with a DC hold used in SHT and open
+
+* AZ loop break at the aux gates
+* Lbp/Lbn close the loop at DC and Cip/Cin inject a differential voltage. In SHT and open
+* the gates are held at their NUL values through Lhp/Lhn instead, and the integrator may
+* sit anywhere, as it takes no part in the stage-CM loop there.
 Lbp azp bp 1e9
 Rbp bp azpg 1m
 Lbn azn bn 1e9
@@ -260,21 +222,33 @@ Lhp hp hp2 1e9
 Rhp hp2 azpg 1e15
 Lhn hn hn2 1e9
 Rhn hn2 azng 1e15
-* current injections (AC only)
+
+* CM injections, AC only
+* A CM loop is measured by two runs at a node N that only gates load downstream. Run A
+* injects a CM current into the sensed node (op/on or azp/azn) for H1 = v(N)/v_cm, and
+* run B injects into N (cmi, or xi.cmfb) for H2 = v_cm/v(N). T = -H1 H2 is exact for a
+* break at gates, with every other loop closed. The AZ loop's break is AC-grounded by
+* Cip/Cin, and being differential it does not couple to the CM loops.
 Iop 0 op dc 0 ac 0
 Ion 0 on dc 0 ac 0
 Icmi 0 cmi dc 0 ac 0
 Iazp 0 azp dc 0 ac 0
 Iazn 0 azn dc 0 ac 0
 Icmf 0 xi.cmfb dc 0 ac 0
+
+* starting point
 .nodeset v(xg.fp)=0.25 v(xg.fn)=0.25 v(xg.gbp)=1.1 v(xg.gbn)=1.1 v(op)=1.5 v(on)=1.5 v(azp)=0.8 v(azn)=0.8 v(cmc)={vdd-1.25} v(cmi)={vdd-1.25}
 .nodeset v(ip)=1.5 v(in)=1.5 v(xi.dyc)={vdd-0.3} v(xi.cmfb)=0.8 v(xi.ex)=0.9 v(xi.fa)={vdd-0.4} v(xi.fb)={vdd-0.4}
 .nodeset v(xi.pbi)={vdd-1.1} v(ibpi)={vdd-1.5} v(xg.pb)={vdd-1.05} v(ibpg)={vdd-1.65} v(xg.lp)={vdd-0.4} v(xg.ln)={vdd-0.4} v(tail)=1.9
 .options reltol=1e-6 abstol=1e-14
+
 .control
 set noaskquit
+
+* held signal path
 op
 ac dec 40 10 1g
+
 * CMFB, PHO closed
 let t1 = -v(c1cmxo)/v(c1cmx)
 let t1db = db(t1)
@@ -282,6 +256,7 @@ let t1ph = 180/pi*cph(t1)
 meas ac u1 when t1db=0 fall=1
 meas ac p1 find t1ph when t1db=0 fall=1
 let pm1 = 180 + p1
+
 * CMFB, PHO open
 let t2 = -v(c2cmxo)/v(c2cmx)
 let t2db = db(t2)
@@ -289,6 +264,7 @@ let t2ph = 180/pi*cph(t2)
 meas ac u2 when t2db=0 fall=1
 meas ac p2 find t2ph when t2db=0 fall=1
 let pm2 = 180 + p2
+
 * ppp_out's own loop
 let t3 = v(xoout.mn)/(v(xoout.mp)-v(xoout.mn))
 let t3db = db(t3)
@@ -296,6 +272,8 @@ let t3ph = 180/pi*cph(t3)
 meas ac u3 when t3db=0 fall=1
 meas ac p3 find t3ph when t3db=0 fall=1
 let pm3 = 180 + p3
+
+* figures
 echo "pm_deg = $&pm1"
 echo "pm_deg = $&pm2"
 echo "pm_deg = $&pm3"
@@ -308,9 +286,9 @@ let u3k = u3/1e3
 echo "ugf_cmfb_closed_khz = $&u1k"
 echo "ugf_cmfb_open_khz = $&u2k"
 echo "ugf_out_khz = $&u3k"
-* ---- second part
+
+* auto-zero loops, NUL
 set noaskquit
-* ================= NUL =================
 op
 let cm_stage = (v(op)+v(on))/2
 let cm_int = (v(azp)+v(azn))/2
@@ -324,7 +302,8 @@ set vazpv = "$&vazp"
 set vaznv = "$&vazn"
 let vddv = v(vdd)
 set vddq = "$&vddv"
-* --- AZ loop ---
+
+* AZ loop
 alter @Vinjp[acmag] = 0.5
 alter @Vinjn[acmag] = 0.5
 ac dec 20 1 1g
@@ -340,7 +319,8 @@ echo "pm_az_deg = $&pm_az_deg"
 echo "pm_deg = $&pm_az_deg"
 alter @Vinjp[acmag] = 0
 alter @Vinjn[acmag] = 0
-* --- stage CM loop in NUL: run A (CM current into op/on), run B (current into cmi) ---
+
+* stage CM loop in NUL
 alter @Iop[acmag] = 1
 alter @Ion[acmag] = 1
 ac dec 20 1 1g
@@ -364,7 +344,8 @@ echo "pm_azcm_nul_deg = $&pm_azcm_nul_deg"
 echo "pm_deg = $&pm_azcm_nul_deg"
 echo "t0_azcm_nul_db = $&t0"
 alter @Icmi[acmag] = 0
-* --- integrator output CM loop (NUL): run A into azp/azn, run B into cmfb ---
+
+* integrator output CM loop in NUL
 alter @Iazp[acmag] = 1
 alter @Iazn[acmag] = 1
 ac dec 20 1 1g
@@ -386,7 +367,8 @@ echo "ugf_intcm_khz = $&ugf_intcm_khz"
 echo "pm_intcm_deg = $&pm_intcm_deg"
 echo "pm_deg = $&pm_intcm_deg"
 alter @Icmf[acmag] = 0
-* ================= SHT and open: aux gates held at their NUL values =================
+
+* stage CM loop in SHT and open, aux gates held
 alter @Vhp[dc] = $vazpv
 alter @Vhn[dc] = $vaznv
 alter Rbp 1e15

@@ -1,21 +1,26 @@
 ls_cross: ppp_ls delay, skew and static current at one corner
-* a comes from a kit 1.8 V buffer on DVDD (the sequencer's output buffer), itself fed by
-* an ideal pulse source (bench only). y and yb each carry 50 fF, the gates of a few 5 V
-* transmission gates (ideal capacitors: bench loads). a rises at 1 us and falls at 3 us.
-* delay_rise_ns: a up (DVDD/2) to the later of y up / yb down (VDD/2); delay_fall_ns the
-* same for a down; skew_ns: the larger |t(y) - t(yb)| of the two flips; idd_static_na:
-* the larger VDD current averaged over 0.4 us in either settled state; iddd_static_na the
-* same from DVDD.
+* ------------------------------------------------------------------------------
+* ls_cross.sp  level shifter delay, skew and static current
+* ------------------------------------------------------------------------------
+* a rises at 1 us and falls at 3 us. A delay runs from a at DVDD/2 to the later of the
+* two outputs at VDD/2, and the static currents are averaged over 0.4 us in each state.
+
+* supplies and input through a kit buffer
 Vvdd vdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 Vin in 0 pulse(0 {dvdd} 1u 1n 1n 2u 10u)
 Xbuf in 0 0 dvdd dvdd a sky130_fd_sc_hd__buf_2
+
+* level shifter, 50 fF a side for a few 5 V gates
 Xls dvdd vdd 0 a y yb ppp_ls
 Cy y 0 50f
 Cyb yb 0 50f
+
 .save v(dvdd) v(vdd) v(a) v(y) v(yb) i(Vvdd) i(Vdvdd)
 .control
 tran 0.1n 5u
+
+* edges
 let hd = v(dvdd)[0] / 2
 let hv = v(vdd)[0] / 2
 meas tran ta_r when v(a)=$&hd rise=1
@@ -24,11 +29,15 @@ meas tran tyb_f when v(yb)=$&hv fall=1
 meas tran ta_f when v(a)=$&hd fall=1
 meas tran ty_f when v(y)=$&hv fall=1
 meas tran tyb_r when v(yb)=$&hv rise=1
+
+* static currents
 meas tran i_hi avg i(Vvdd) from=2.5u to=2.9u
 meas tran i_lo avg i(Vvdd) from=4.5u to=4.9u
 meas tran id_hi avg i(Vdvdd) from=2.5u to=2.9u
 meas tran id_lo avg i(Vdvdd) from=4.5u to=4.9u
-* the larger of two values p and q is (p + q + abs(p - q)) / 2
+
+* figures
+* The larger of p and q is taken as (p + q + abs(p - q)) / 2.
 let d_r = ((ty_r + tyb_f + abs(ty_r - tyb_f)) / 2 - ta_r) * 1e9
 let d_f = ((ty_f + tyb_r + abs(ty_f - tyb_r)) / 2 - ta_f) * 1e9
 let sk1 = abs(ty_r - tyb_f)

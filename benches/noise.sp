@@ -1,27 +1,29 @@
-* noise: white input-referred noise of the held signal path (state 1: A input, B feedback,
-* C in auto-zero at REF), from .noise. An estimate: ngspice has no periodic noise analysis,
-* and this excludes auto-zero noise folding (the stretch row's definition). The holding
-* integrators of A and B are DC sources at their held level (vcmaz); their sampled noise is
-* part of the folding that the row excludes. The switch controls come from the held-state
-* vector that `make held` writes from the RTL (build/held/state_1.spice), through the 23
-* level shifters; the auto-zero stage C is in NUL there, but its integrator is left out
-* here (no DC point of its own once NUL opens), so C's outputs, off the summing nodes,
-* end on its integrator lines' 1 TOhm. The inputs are driven directly
-* (no source resistance: the bench's 1 kOhm would add 5.8 nV/rtHz of its own).
-* Caveat (tool notes): the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, and
-* the on-switches IN and FBK sit in series with the pairs' gates, so their contribution
-* reads low; the figure says so.
-* en_nv: the lowest input-referred density between 1 kHz and 50 kHz (below the loop's
-* bandwidth), taken as the white floor.
+skylark_trio noise bench
+* ------------------------------------------------------------------------------
+* noise.sp  white input-referred noise of the held signal path
+* ------------------------------------------------------------------------------
+* The figure is an estimate from .noise in held state 1. ngspice has no periodic noise
+* analysis, and auto-zero noise folding is left out, as the stretch row defines it.
+* The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, and the closed IN and
+* FBK switches sit in series with the pairs' gates, so their share reads low.
 .include spice/ppp_core.spice
 .include benches/lib/held_asm.spice
 .options sparse
+
+* supplies and input
+* The inputs are driven directly, because the bench's 1 kOhm a side would add
+* 5.8 nV/rtHz of its own.
 Vvdd VDD 0 {vdd}
 Iib IBIAS 0 -5u
 Vref REF 0 1.0
 Vdm dm 0 dc 0 ac 1
 Bsp ip0 0 v = 1.0 + v(dm)/2
 Bsn in0 0 v = 1.0 - v(dm)/2
+
+* signal path
+* The holding integrators of A and B are DC sources at vcmaz, since their sampled noise
+* belongs to the folding left out above. C is in NUL, but its integrator is left out
+* (no DC point of its own), so its outputs end on the integrator lines' 1 TOhm.
 Xasm VDD 0 IBIAS ip0 in0 FB FB REF OUT cmx cmx
 + azh azh azh azh azh azh cmia cmib cmic
 + pho_h pho_hb phd_h phd_hb
@@ -31,8 +33,8 @@ Vazh azh 0 0.8
 Vcmia cmia 0 {vdd-1.2}
 Vcmib cmib 0 {vdd-1.2}
 Vcmic cmic 0 {vdd-1.2}
-* the held state's phases: the RTL's vector for state 1 (make held), through the level
-* shifters as in the chip
+
+* phases of state 1 from the RTL (make held), through the level shifters
 .include build/held/state_1.spice
 Vdvdd DVDD 0 {dvdd}
 XLS_PHO DVDD VDD 0 pho pho_h pho_hb ppp_ls
@@ -59,10 +61,13 @@ XLS_AMP_C DVDD VDD 0 amp_c amp_c_h amp_c_hb ppp_ls
 XLS_SHT_C DVDD VDD 0 sht_c sht_c_h sht_c_hb ppp_ls
 XLS_NUL_C DVDD VDD 0 nul_c nul_c_h nul_c_hb ppp_ls
 Cload OUT 0 10p
+
 .control
 op
 noise v(OUT,REF) Vdm dec 20 100 1meg
 setplot noise1
+
+* white floor, the lowest density from 1 kHz to 50 kHz (below the loop's bandwidth)
 let en = inoise_spectrum*1e9
 let f = frequency
 let lo = f lt 1e3

@@ -1,19 +1,16 @@
-# The sequencer and its glue (included by the project's Makefile).
-#   make seq   the d_cosim library build/seq/ppp_seq_cosim.so (Verilator through
-#              `ngspice vlnggen`, about 20 s); decks load it as
-#              "$ROOT/build/seq/ppp_seq_cosim.so" (spice/skylark_trio.spice), and ngspice
-#              lowers the case of that path: keep the project's path free of capitals.
-#   make held  build/held/state_1.spice .. state_6.spice, the held phase vectors from the RTL
-#   make tb    the quick Icarus check of the sequence (tb/ppp_seq_tb.sv)
-
+# ------------------------------------------------------------------------------
+# seq.mk  sequencer library, held vectors and quick testbench
+# ------------------------------------------------------------------------------
 SEQ_RTL := rtl/ppp_seq.sv rtl/ppp_seq_cosim.sv
 
 .PHONY: seq held tb
 
 seq: build/seq/ppp_seq_cosim.so
 
+# d_cosim library, about 20 s
 # vlnggen names the library after the first *.v argument, so the wrapper is linked in
-# as ppp_seq_cosim.v (Verilator reads it as SystemVerilog all the same).
+# as ppp_seq_cosim.v (Verilator reads it as SystemVerilog all the same). Decks load it
+# from $ROOT, whose case ngspice lowers, so the project's path must have no capitals.
 build/seq/ppp_seq_cosim.so: $(SEQ_RTL)
 	rm -rf build/seq && mkdir -p build/seq
 	ln -s ../../rtl/ppp_seq_cosim.sv build/seq/ppp_seq_cosim.v
@@ -21,11 +18,13 @@ build/seq/ppp_seq_cosim.so: $(SEQ_RTL)
 		|| { tail -20 vlnggen.log; exit 1; }
 	test -f $@ || { tail -20 build/seq/vlnggen.log; exit 1; }
 
+# held phase vectors from the RTL, state_1 to state_6
 held: build/held/state_1.spice
 
 build/held/state_1.spice: $(SEQ_RTL) tb/ppp_seq_held.sv python/held_vectors.py
 	python3 python/held_vectors.py build/held
 
+# quick Icarus check of the sequence
 tb: $(SEQ_RTL) tb/ppp_seq_tb.sv
 	mkdir -p build/seq_tb
 	iverilog -g2012 -Wall -o build/seq_tb/ppp_seq_tb.vvp $(SEQ_RTL) tb/ppp_seq_tb.sv

@@ -1,9 +1,6 @@
-"""Post script of the dem bench: offset and gain from the two DEM-cycle averages.
-
-Reads the deck's figures (fbp_v, fbn_v, outp_v, outn_v, vin_v) from run.log in
-$SIGNOFF_DIR and prints offset_uv, offset_fb_uv, gain_err_pct and gain_vv. Exits non-zero
-on any missing or garbled figure.
-"""
+# ------------------------------------------------------------------------------
+# dem_post.py  offset and gain from the dem bench's cycle averages
+# ------------------------------------------------------------------------------
 import sys
 
 from ppp_meas import MeasureError, dem_line, read_figures, run_log

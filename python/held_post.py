@@ -1,11 +1,6 @@
-"""Post script of the held bench: settling, phase margin and bandwidth of a held state.
-
-Reads held_wave.txt (time, OUT-REF, FB, FBS, input) that benches/held.sp writes in
-$SIGNOFF_DIR and prints settle_us, pm_deg (the lower of the margins at +40 mV and at
-0 mV: both are printed as pm40_deg and pm0_deg too), ugf_khz and bw_khz. The event times
-are read from benches/lib/held_times.spice, which the deck includes. Exits non-zero on
-missing data or an undecided measurement.
-"""
+# ------------------------------------------------------------------------------
+# held_post.py  settling, phase margin and bandwidth of a held state
+# ------------------------------------------------------------------------------
 import os
 import re
 import sys
@@ -38,9 +33,10 @@ def read_times(path, names=("tent", "tinj", "tbw", "tzero", "tinj2")):
     return found
 
 
+# event times and windows
 _t = read_times(TIMES)
 T_ENTER, T_INJ, T_BW, T_ZERO, T_INJ2 = (_t[n] for n in ("tent", "tinj", "tbw", "tzero", "tinj2"))
-T_END = T_INJ2 + 60e-6    # the deck's tran runs 60 us past tinj2
+T_END = T_INJ2 + 60e-6    # the deck's tran ends 60 us after tinj2
 BAND = 80e-6          # 0.01% of the 0.8 V output step
 WIN = 58e-6           # analysis window after each step
 
@@ -54,7 +50,7 @@ def load(path):
         raise MeasureError(f"unreadable waveform file: {exc}") from exc
     if data.ndim != 2 or data.shape[1] != 5 or data.shape[0] < 100:
         raise MeasureError("waveform file must have 5 columns and 100 rows or more")
-    # ngspice repeats a time point at breakpoints: keep the last value of each
+    # ngspice repeats a time point at breakpoints, so the last value of each is kept
     t = data[:, 0]
     keep = np.concatenate((np.diff(t) > 0, [True]))
     return data[keep].T
@@ -69,6 +65,7 @@ def measure(t, vo, fb, fbs, vin):
     pm40, fu40 = loop_gain_pm(t, fbs, fb, T_INJ - 1e-6, T_INJ + WIN)
     pm0, fu0 = loop_gain_pm(t, fbs, fb, T_INJ2 - 1e-6, T_INJ2 + WIN)
     bw = bandwidth_3db(t, vin, vo, T_BW - 1e-6, T_BW + WIN)
+    # pm_deg is the lower of the margins at +40 mV and at 0 mV
     return {
         "settle_us": settle * 1e6,
         "pm40_deg": pm40,

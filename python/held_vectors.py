@@ -1,12 +1,6 @@
-"""Held-state phase vectors from the RTL, for the AC and noise benches (make held).
-
-Runs tb/ppp_seq_held.sv on rtl/ppp_seq.sv in Icarus: the sequencer in test mode holds
-each TS value in turn. Writes build/held/state_N.spice for N = 1..6: one DC source per
-1.8 V phase, named as ppp_analog's phase ports (pho phd in_a ... nul_c), at 0 or {dvdd},
-and .param held_state = N. A bench that includes one of them drives ppp_analog's phase
-inputs from those nodes. TS 0 and 7 must hold state 1; the script fails otherwise, on any
-unknown bit, and on a missing state.
-"""
+# ------------------------------------------------------------------------------
+# held_vectors.py  held-state phase vectors from the RTL
+# ------------------------------------------------------------------------------
 
 import os
 import re

@@ -1,9 +1,9 @@
-"""Measurement helpers of skylark-trio's benches (product code, tested in tests/).
-
-Each function takes plain numbers or arrays and raises MeasureError on input it can't
-judge: a missing or garbled figure, a non-finite sample, a window with no data. Nothing
-here returns a default in place of a measurement.
-"""
+# ------------------------------------------------------------------------------
+# ppp_meas.py  measurement helpers of the benches
+# ------------------------------------------------------------------------------
+"""Every helper raises MeasureError on input it cannot judge (a missing or garbled figure,
+a non-finite sample, a window with no data), and none returns a default in place of a
+measurement."""
 import math
 import os
 import re
@@ -157,7 +157,7 @@ def loop_gain_pm(t, v_fwd, v_ret, t0, t1, fmax=None):
     if cross.size == 0:
         raise MeasureError("loop gain does not cross unity in the window")
     i = cross[0]
-    # interpolate on log |T| against log f
+    # log |T| against log f
     la, lb = math.log(mag[i]), math.log(mag[i + 1])
     fa, fb = math.log(f[i]), math.log(f[i + 1])
     w = la / (la - lb)
@@ -165,7 +165,7 @@ def loop_gain_pm(t, v_fwd, v_ret, t0, t1, fmax=None):
     ph = np.unwrap(np.angle(T))
     phase = ph[i] + w * (ph[i + 1] - ph[i])
     pm = 180.0 + math.degrees(phase)
-    # fold into (-180, 180]
+    # folded into (-180, 180]
     pm = (pm + 180.0) % 360.0 - 180.0
     return pm, fu
 

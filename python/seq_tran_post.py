@@ -1,31 +1,6 @@
-"""Figures of the seq_tran bench from the 5 V phases that the level shifters deliver.
-
-Reads seq_tran.dat (ngspice wrdata with wr_singlescale and wr_vecnames: a header of
-vector names, then one row a time point) from $SIGNOFF_DIR or the path given, and the
-ngspice log run.log beside it for the run's time. Prints "name = number" lines:
-
-  dead_band_us      longest time PHO is open at a boundary (PHO falls to PHO rises)
-  min_dead_band_us  shortest such time
-  min_sht_us        shortest complete SHT pulse of an auto-zero stage (one that ends with
-                    AZI or AZF closed; a stage entering a working role also shorts its
-                    outputs for a half tick, which is not that pulse)
-  min_nul_us        shortest complete NUL pulse of any stage
-  min_nul_gap_us    shortest time from a NUL opening to the next PHO opening
-  steps             steps checked at mid-step (10 us after the boundary's PHO opening)
-  seq_errors        phase levels (23 phases and SYNC) at mid-step that differ from the
-                    architecture's table, counted bit by bit
-  overlap_errors    times two gate switches of one stage, or AMP with NUL, or SHT with
-                    NUL, are closed at once, or SHT with the stage's outputs on X1/X2 (AMP
-                    with IN or FBK, ppp_sw) outside the dead band. Inside it (PHO open) the
-                    output stage holds OUT and PHD shorts X1-X2, and a stage joining X at h3
-                    releases its SHT in the same half tick (rtl/ppp_seq.sv): the edges' skew
-                    may overlap there, which shorts nothing that PHD does not
-  run_s             ngspice's total analysis time (from run.log, when it is there)
-
-Levels: a 5 V phase is closed above VDD/2 (VDD read from the v(vdd) column), SYNC is
-high above DVDD/2 ($SIGNOFF_DVDD, else 1.8 V).
-"""
-
+# ------------------------------------------------------------------------------
+# seq_tran_post.py  sequence figures from the seq_tran bench's 5 V phases
+# ------------------------------------------------------------------------------
 import os
 import re
 import sys
@@ -35,7 +10,7 @@ import numpy as np
 STAGE_PHASES = ["in", "fbk", "azi", "azf", "amp", "sht", "nul"]
 PHASES = ["pho", "phd"] + [f"{p}_{s}" for s in "abc" for p in STAGE_PHASES]
 
-# Roles of stages a, b, c in steps 1..6 (architecture, Sequence).
+# roles of stages a, b, c in steps 1 to 6
 ROLES = [("in", "fb", "azf"), ("in", "azi", "fb"), ("azf", "in", "fb"),
          ("fb", "in", "azi"), ("fb", "azf", "in"), ("azi", "fb", "in")]
 CLOSED = {"in": {"in", "amp"}, "fb": {"fbk", "amp"}, "azf": {"azf", "nul"}, "azi": {"azi", "nul"}}
@@ -89,6 +64,7 @@ def analyse(names, rows, dvdd=1.8):
     missing = [name for name in ["vdd", "sync", *PHASES] if name not in columns]
     if missing:
         raise ValueError(f"no column for {', '.join(missing)}")
+    # a 5 V phase is closed above VDD/2, SYNC high above DVDD/2
     t = columns["time"]
     vth = np.median(columns["vdd"]) / 2
     level = {name: columns[name] > vth for name in PHASES} | {"sync": columns["sync"] > dvdd / 2}
@@ -97,6 +73,9 @@ def analyse(names, rows, dvdd=1.8):
     if len(pho_fall) < 2:
         raise ValueError("fewer than two boundaries (PHO never opened twice)")
     dead = [r - f for f in pho_fall for r in pho_rise[pho_rise > f][:1]]
+
+    # Only an auto-zero stage's SHT counts, the pulse that ends with AZI or AZF closed. A
+    # stage entering a working role also shorts its outputs for a half tick.
     sht = []
     for s in "abc":
         for r, f in spans(t, columns[f"sht_{s}"], vth):
@@ -104,10 +83,12 @@ def analyse(names, rows, dvdd=1.8):
             if level[f"azi_{s}"][i] or level[f"azf_{s}"][i]:
                 sht.append(f - r)
     nul = [d for s in "abc" for d in pulses(t, columns[f"nul_{s}"], vth)]
+    # from each NUL opening to the next PHO opening
     gaps = [f - n for s in "abc" for n in edges(t, columns[f"nul_{s}"], vth)[1] for f in pho_fall[pho_fall > n][:1]]
 
-    # Step 1 runs from the reset's release to the first boundary; each PHO opening starts
-    # the next step. Check every step whose middle lies in the record.
+    # steps at mid-step
+    # Step 1 runs from the reset's release to the first boundary, and each PHO opening
+    # starts the next step. Every step whose middle lies in the record is checked.
     errors, steps = 0, 0
     marks = [(pho_fall[0] - 10e-6, 1)] + [(f + 10e-6, (k + 1) % 6 + 1) for k, f in enumerate(pho_fall)]
     for when, step in marks:
@@ -117,6 +98,10 @@ def analyse(names, rows, dvdd=1.8):
         errors += sum(int(level[name][i]) != want for name, want in expected(step).items())
         steps += 1
 
+    # overlaps
+    # SHT with the outputs on X1/X2 counts only while PHO is closed. In the dead band the
+    # output stage holds OUT and PHD shorts X1-X2, and a stage joining X at h3 releases
+    # its SHT on the same half tick, so the edges' skew may overlap there.
     bad = np.zeros(len(t), dtype=bool)
     for s in "abc":
         gates = sum(level[f"{p}_{s}"].astype(int) for p in ("in", "fbk", "azi", "azf"))
@@ -148,6 +133,7 @@ def main(argv):
     seconds = run_seconds(os.path.join(os.path.dirname(path), "run.log"))
     if seconds is not None:
         figures["run_s"] = seconds
+    # run_s is ngspice's total analysis time, when run.log is there
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -1,62 +1,6 @@
-// ppp_seq: the ping-pong-pang sequencer of skylark-trio.
-//
-// Three Gm stages (a, b, c) rotate through input, feedback and auto-zero in six
-// steps of 32 CLK ticks (64 half ticks, 20 us at 1.6 MHz); see doc/blocks.md and
-// the architecture document (Sequence).
-//
-//   step   input  feedback  auto-zero
-//   1      A      B         C at REF (AZF)
-//   2      A      C         B at input CM (AZI)
-//   3      B      C         A at REF (AZF)
-//   4      B      A         C at input CM (AZI)
-//   5      C      A         B at REF (AZF)
-//   6      C      B         A at input CM (AZI)
-//
-// One event per half tick, on both CLK edges (312.5 ns, design review F13).
-// h is the half-tick index inside a step; h0 is the step's first edge. For each stage
-// whose role changes at a boundary (old -> new):
-//   h0  PHO opens.
-//   h1  PHD closes. The stage's old gate switch opens. Old working role: SHT closes.
-//       Old AZ role: NUL opens (if a held state left it closed).
-//   h2  old working role: AMP opens. Old AZ role: SHT closes. The new gate switch
-//       closes (IN for input, FBK for feedback, AZF for AZF, IN for AZI: F5).
-//   h3  new working role: AMP closes and SHT opens (X1-X2 are shorted by PHD then).
-//   h4  PHD opens. New AZI role: IN opens.
-//   h5  PHO closes. New AZI role: AZI closes.
-// The step's AZ stage: SHT opens at h6 (SHT lasts h1..h5 in rotation, 1.5625 us), NUL closes at h7
-// and opens at h61 (16.9 us, and 3 half ticks before the next boundary).
-// Dead band (PHO open) h0..h4: 5 half ticks = 1.5625 us.
-// A stage's outputs reach X1/X2 through AMP and then IN (straight) or FBK (crossed) in
-// ppp_sw, so a leaving stage is off X from h1, when its gate switch opens. SHT holds its
-// outputs together from then until they join X again (h3) or its NUL closes (h7): a stage
-// whose gates see a signal is never left with its outputs open, where its differential
-// current would drive them to a rail.
-//
-// Reset (rst_n low, asynchronous): at once step 1 with stage C in SHT (A IN+AMP,
-// B FBK+AMP, C AZF+SHT, PHO closed, PHD open). The release is synchronised (two
-// flops); the first event after it is h3 of step 1, so that SHT opens at h6 and
-// NUL runs h7..h60.
-//
-// Test mode: TEST and TS pass two synchronising flops and a third that must agree
-// with the second (a bundle of bits that changed together is taken only once it is
-// stable for a tick). TEST = 1 holds state TS (1..6; 0 and 7 hold state 1).
-//   - A held state other than the present step starts the boundary sequence at the
-//     next half tick (h0), from the present step to the held one. A request that
-//     arrives during a boundary (h0..h4) waits until that boundary's h5.
-//   - In the held step the count runs on to h60 (the AZ stage in NUL) and stops there.
-//     A request to hold the present step at h61..h63 (NUL already open) takes the count
-//     back to h6 (the configuration of h6 equals that of h61..h63: no switch moves),
-//     so that NUL closes again at h7 and stays closed.
-//   - When TEST falls after the count has stopped (h >= 7), counting resumes at h2 of
-//     the held step with no boundary events: the held step runs h2..h63 once more
-//     (the AZ stage stays in NUL to h61) and the rotation goes on with the next step.
-//     If TEST falls before h7 the count simply goes on.
-//
-// Design: every state bit, outputs included, is a dual-edge register made of a
-// posedge flop P and a negedge flop N with the value P ^ N. On an edge only one of
-// the two flops moves, so each output changes through one XOR gate with one input
-// changing: no glitch. Plain posedge/negedge flops, no latches, no gated clock.
-
+// -----------------------------------------------------------------------------
+// ppp_seq.sv  ping-pong-pang sequencer of the three Gm stages
+// -----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
 module ppp_seq (
@@ -72,20 +16,30 @@ module ppp_seq (
     output logic in_c, fbk_c, azi_c, azf_c, amp_c, sht_c, nul_c
 );
 
-    // Roles.
+    // roles
     localparam logic [1:0] R_IN = 2'd0, R_FB = 2'd1, R_AZF = 2'd2, R_AZI = 2'd3;
 
-    // Per stage phase bits.
+    // phase bits of a stage
     localparam int B_IN = 6, B_FBK = 5, B_AZI = 4, B_AZF = 3, B_AMP = 2, B_SHT = 1, B_NUL = 0;
 
-    // State vector: sync, pho, phd, stage a[6:0], b, c, held, prev[2:0], cur[2:0], h[5:0].
+    // state vector: sync, pho, phd, stages a, b, c [6:0], held, prev, cur, h
     localparam int W = 1 + 1 + 1 + 21 + 1 + 3 + 3 + 6;  // 37
 
-    // Reset: step 1 (cur = prev = 0), h2, held 0; A IN+AMP, B FBK+AMP, C AZF+SHT, PHO closed.
+    // reset state
+    // Step 1 at h2 with C in SHT (A IN+AMP, B FBK+AMP, C AZF+SHT, PHO closed, PHD open).
+    // The release passes two flops, so the first event after it is h3 of step 1, SHT
+    // opens at h6 and NUL runs from h7 to h60.
     localparam logic [6:0] RST_A = 7'b1000100, RST_B = 7'b0100100, RST_C = 7'b0001010;
     localparam logic [W-1:0] RST = {1'b1, 1'b1, 1'b0, RST_A, RST_B, RST_C, 1'b0, 3'd0, 3'd0, 6'd2};
 
-    // Role of a stage (0 = a, 1 = b, 2 = c) in a step (0..5 for steps 1..6).
+    // role of stage 0, 1, 2 (a, b, c) in step 0 to 5
+    //   step   input  feedback  auto-zero
+    //   1      A      B         C at REF (AZF)
+    //   2      A      C         B at input CM (AZI)
+    //   3      B      C         A at REF (AZF)
+    //   4      B      A         C at input CM (AZI)
+    //   5      C      A         B at REF (AZF)
+    //   6      C      B         A at input CM (AZI)
     function automatic logic [1:0] role(input logic [2:0] step, input int stage);
         logic [1:0] r;
         case (step)
@@ -99,7 +53,9 @@ module ppp_seq (
         return r;
     endfunction
 
-    // The next state, one half tick on.
+    // next state, one half tick on
+    // One event a half tick, on both CLK edges (312.5 ns, design review F13). h counts the
+    // 64 half ticks of a step (20 us at 1.6 MHz), and h0 is the step's first edge.
     function automatic logic [W-1:0] advance(input logic [W-1:0] s, input logic hold, input logic [2:0] sel);
         logic       sy, po, pd, held, evt;
         logic [6:0] st [3];
@@ -109,24 +65,31 @@ module ppp_seq (
         logic       moved, boundary;
 
         {sy, po, pd, st[0], st[1], st[2], held, prev, cur, h} = s;
-        tgt = (sel >= 3'd1 && sel <= 3'd6) ? sel - 3'd1 : 3'd0;
-        boundary = (prev != cur) && (h < 6'd5);   // a boundary's switch events still to come
+        tgt = (sel >= 3'd1 && sel <= 3'd6) ? sel - 3'd1 : 3'd0;   // TS 0 and 7 hold step 1
+        boundary = (prev != cur) && (h < 6'd5);   // switch events still to come
         evt = 1'b1;
 
-        // The count.
+        // count
+        //   test mode                         count
+        //   hold another step                 boundary from the next half tick (h0)
+        //   hold another step during h0..h4   waits for that boundary's h5
+        //   hold the present step             on to h60 (AZ stage in NUL), then stops
+        //   hold the present step at h61..63  back to h6 (same switches), NUL again at h7
+        //   TEST falls at h7 or later         held step runs h2..h63 again, no boundary
+        //   TEST falls before h7              goes on
         if (hold) begin
             if (tgt != cur && !boundary) begin
                 prev = cur; cur = tgt; h = 6'd0;
             end else if (tgt != cur || h < 6'd60) begin
                 h = h + 6'd1;
             end else if (h == 6'd60) begin
-                evt = 1'b0;                        // held: stop advancing
+                evt = 1'b0;                        // held, no more events
             end else begin
-                h = 6'd6;                          // h61..h63 -> h6: no switch moves
+                h = 6'd6;                          // no switch moves
             end
             held = 1'b1;
         end else if (held && h >= 6'd7) begin
-            prev = cur; h = 6'd2;                  // resume: the held step runs h2..h63 once more
+            prev = cur; h = 6'd2;                  // resume
             held = 1'b0;
             evt = 1'b0;
         end else begin
@@ -138,7 +101,21 @@ module ppp_seq (
             held = 1'b0;
         end
 
-        // The switch events of the new half tick.
+        // switch events of the new half tick
+        // A stage's outputs reach X1/X2 through AMP and then IN or FBK, so a leaving stage
+        // is off X from h1. SHT holds its outputs together from then until they join X at
+        // h3 or NUL closes at h7, because open outputs would run to a rail.
+        // Boundary events, for each stage whose role changes:
+        //   h0   PHO opens.
+        //   h1   PHD closes. The stage opens its gate switch, and NUL if a held state
+        //        left it closed. A stage leaving a working role closes SHT.
+        //   h2   A stage leaving a working role opens AMP, one leaving AZ closes SHT.
+        //        The new gate switch closes (IN for AZI, design review F5).
+        //   h3   A stage entering a working role closes AMP and opens SHT, while PHD
+        //        shorts X1-X2.
+        //   h4   PHD opens. A stage entering AZI opens IN.
+        //   h5   PHO closes. A stage entering AZI closes AZI.
+        // The dead band (PHO open) lasts h0 to h4, 5 half ticks or 1.5625 us.
         if (evt) begin
             if (prev != cur) begin
                 if (h == 6'd0) po = 1'b0;
@@ -165,7 +142,7 @@ module ppp_seq (
                                 R_IN:    st[k][B_IN]  = 1'b1;
                                 R_FB:    st[k][B_FBK] = 1'b1;
                                 R_AZF:   st[k][B_AZF] = 1'b1;
-                                default: st[k][B_IN]  = 1'b1;   // AZI passes through IN (F5)
+                                default: st[k][B_IN]  = 1'b1;   // AZI through IN (design review F5)
                             endcase
                         end
                         6'd3: if (!rn[1]) begin st[k][B_AMP] = 1'b1; st[k][B_SHT] = 1'b0; end
@@ -174,7 +151,7 @@ module ppp_seq (
                         default: ;
                     endcase
                 end
-                // The output side of the step's AZ stage.
+                // output side of the step's AZ stage
                 if (rn[1]) begin
                     if (h == 6'd6)  st[k][B_SHT] = 1'b0;
                     if (h == 6'd7)  st[k][B_NUL] = 1'b1;
@@ -186,13 +163,15 @@ module ppp_seq (
         return {sy, po, pd, st[0], st[1], st[2], held, prev, cur, h};
     endfunction
 
-    // Reset synchroniser: assertion at once, release on a rising CLK edge.
+    // reset synchroniser, asserted at once and released on a rising CLK edge
     logic rst_m, rst_q;
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) {rst_q, rst_m} <= 2'b00;
         else        {rst_q, rst_m} <= {rst_m, 1'b1};
 
-    // TEST and TS: two synchronising flops, and a third that must agree with the second.
+    // TEST and TS synchroniser
+    // A third flop must agree with the second, so that bits that changed together are
+    // taken only once they have been stable for a tick.
     logic [3:0] tm1, tm2, tm3, tacc;
     always_ff @(posedge clk or negedge rst_q)
         if (!rst_q) begin
@@ -204,7 +183,10 @@ module ppp_seq (
             if (tm2 == tm3) tacc <= tm3;
         end
 
-    // The dual-edge state.
+    // dual-edge state
+    // Every bit is P ^ N of a posedge flop and a negedge flop. Only one of the two moves on
+    // an edge, so each output changes through one XOR with one input changing, free of
+    // glitches.
     logic [W-1:0] sp, sn, s, s_next;
     assign s = sp ^ sn;
     assign s_next = advance(s, tacc[3], tacc[2:0]);

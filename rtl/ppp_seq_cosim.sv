@@ -1,14 +1,9 @@
-// ppp_seq_cosim: ppp_seq with one input vector and one output vector, for ngspice's
-// d_cosim through Verilator (vlnggen orders ports its own way, so vectors keep the
-// order fixed). In the d_cosim instance the first node of a bracketed list is the
-// vector's most significant bit; the orders are those of doc/blocks.md:
-//   din  [5:0]  = clk rst_n test ts2 ts1 ts0
-//   dout [23:0] = sync pho phd in_a fbk_a azi_a azf_a amp_a sht_a nul_a
-//                 in_b fbk_b azi_b azf_b amp_b sht_b nul_b
-//                 in_c fbk_c azi_c azf_c amp_c sht_c nul_c
-
+// -----------------------------------------------------------------------------
+// ppp_seq_cosim.sv  ppp_seq with vector ports for d_cosim
+// -----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
+// vlnggen orders ports its own way, so two vectors of fixed order carry them
 module ppp_seq_cosim (
     input  logic [5:0]  din,
     output logic [23:0] dout

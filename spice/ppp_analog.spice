@@ -1,18 +1,12 @@
-* ppp_analog: every analog block of skylark-trio, on transistors: the core (three Gm stages
-* with their switches), three auto-zero integrators, the summing-node CMFB, the output stage
-* with PHO/PHD, the divider, 23 level shifters (one a phase) and the bias.
-* FB is the divider's tap, FBS the feedback stage's sense input; skylark_trio joins them.
-* They are two ports so that the held bench can inject its loop-gain step in series at the
-* FB tap (Middlebrook voltage injection).
-* Wire loads (cw_*), about 0.1 fF/um of metal 2 at this level:
-*   X1/X2: 150 um from the core to ppp_out and ppp_cmfb: 15 fF each;
-*   INP/INN/FBS/REF to the core: 100 um: 10 fF; OUT: 200 um to the divider and the pin: 20 fF;
-*   each 5 V phase pair: 150 um from its shifter into the core: 15 fF a line;
-*   auto-zero nodes and cmi to the integrators: 100 um: 10 fF; cmx: 150 um: 15 fF.
+* ------------------------------------------------------------------------------
+* ppp_analog.spice  every analog block on transistors
+* ------------------------------------------------------------------------------
+* FB (divider tap) and FBS (feedback sense) are two ports so that the held bench can
+* inject its loop-gain step in series at the tap. skylark_trio joins them.
 .subckt ppp_analog VDD VSS DVDD IBIAS INP INN FB FBS REF OUT
 + pho phd in_a fbk_a azi_a azf_a amp_a sht_a nul_a in_b fbk_b azi_b azf_b amp_b sht_b nul_b in_c fbk_c azi_c azf_c amp_c sht_c nul_c
 
-* --- the core
+* core
 XCORE VDD VSS INP INN FBS REF X1 X2 cmx tail_a op_a on_a izp_a izn_a cmi_a azp_a azn_a ibn_ga
 + ibp_ga tail_b op_b on_b izp_b izn_b cmi_b azp_b azn_b ibn_gb ibp_gb tail_c op_c on_c izp_c
 + izn_c cmi_c azp_c azn_c ibn_gc ibp_gc in_a_h in_a_hb fbk_a_h fbk_a_hb azi_a_h azi_a_hb
@@ -22,21 +16,21 @@ XCORE VDD VSS INP INN FBS REF X1 X2 cmx tail_a op_a on_a izp_a izn_a cmi_a azp_a
 + amp_c_h amp_c_hb sht_c_h sht_c_hb nul_c_h nul_c_hb
 + ppp_core
 
-* --- auto-zero integrators, one a stage
+* auto-zero integrators, one a stage
 XINTA VDD VSS izp_a izn_a azp_a azn_a op_a on_a cmi_a vcmx vcmaz ibn_ia ibp_ia ppp_int
 XINTB VDD VSS izp_b izn_b azp_b azn_b op_b on_b cmi_b vcmx vcmaz ibn_ib ibp_ib ppp_int
 XINTC VDD VSS izp_c izn_c azp_c azn_c op_c on_c cmi_c vcmx vcmaz ibn_ic ibp_ic ppp_int
 
-* --- summing-node CMFB, output stage, divider
+* summing-node CMFB, output stage, divider
 XCMFB VDD VSS X1 X2 vcmx cmx ibn_cm ibp_cm ppp_cmfb
 XOUT VDD VSS X1 X2 OUT pho_h pho_hb phd_h phd_hb ibn_out ibp_out ppp_out
 XDIV OUT FB REF VSS ppp_div
 
-* --- bias
+* bias
 XBIAS VDD VSS IBIAS tail_a tail_b tail_c ibn_ga ibn_gb ibn_gc ibn_ia ibn_ib ibn_ic ibn_cm ibn_out
 + ibp_ga ibp_gb ibp_gc ibp_ia ibp_ib ibp_ic ibp_cm ibp_out vcmx vcmaz ppp_bias
 
-* --- level shifters, 1.8 V phases to 5 V pairs
+* level shifters, 1.8 V phases to 5 V pairs
 XLS_PHO DVDD VDD VSS pho pho_h pho_hb ppp_ls
 XLS_PHD DVDD VDD VSS phd phd_h phd_hb ppp_ls
 XLS_IN_A DVDD VDD VSS in_a in_a_h in_a_hb ppp_ls
@@ -61,7 +55,10 @@ XLS_AMP_C DVDD VDD VSS amp_c amp_c_h amp_c_hb ppp_ls
 XLS_SHT_C DVDD VDD VSS sht_c sht_c_h sht_c_hb ppp_ls
 XLS_NUL_C DVDD VDD VSS nul_c nul_c_h nul_c_hb ppp_ls
 
-* --- wire loads
+* wire loads
+* Estimated at 0.1 fF/um of metal 2 over these routes: 150 um for X1, X2, cmx and each
+* 5 V phase line, 100 um for INP, INN, FBS, REF, the auto-zero nodes and cmi, and 200 um
+* for OUT (to the divider and the pin).
 Cw_X1 X1 VSS 15f
 Cw_X2 X2 VSS 15f
 Cw_INP INP VSS 10f

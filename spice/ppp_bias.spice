@@ -1,35 +1,25 @@
-* ppp_bias: skylark-trio's bias block. IBIAS (5 uA into the pin) is mirrored to every
-* block: three Gm tails of 12 uA from one matched, cascoded PMOS bank; eight 2.5 uA lines
-* sourced into blocks (ibn_*) and eight sunk from blocks (ibp_*), all cascoded; the X
-* common-mode level vcmx (about 1.5 V) and the integrators' output common mode vcmaz
-* (about 0.8 V), each a mirrored current into a res_high_po resistor, so both hold over
-* VDD 3.0 to 5.5 V.
-* Unit devices (L = 4 um for matching and output resistance; moderate inversion, Vov about
-* 0.1 V, so that a cascoded source needs only about 0.35 V):
-*   NMOS unit finger W = 8 um at 1 uA (kn' about 90 uA/V2 at tt);
-*   PMOS unit finger W = 16 um at 1 uA (kp' about 33 uA/V2 at tt).
-* Cascodes: L = 1 um, same W; gates vbnc / vbpc from diodes sized 1/16 of a unit, so each
-* cascode leaves its mirror device about 3 Vov of drain-source voltage (Sooch wide swing).
-* Junction areas: a finger of width w has ad = as = 0.29 w and pd = ps = 2 (w + 0.29),
-* divided over nf fingers (shared inner diffusions counted once).
+* ------------------------------------------------------------------------------
+* ppp_bias.spice  bias currents and reference levels from IBIAS
+* ------------------------------------------------------------------------------
+* Unit devices are NMOS 8/4 and PMOS 16/4 at 1 uA, in moderate inversion (Vov about
+* 0.1 V), so that a cascoded source needs only about 0.35 V. Cascodes are L = 1 um of
+* the same W, biased wide-swing (Sooch) from diodes of 1/16 unit.
 .subckt ppp_bias VDD VSS ibias tail_a tail_b tail_c
 + ibn_ga ibn_gb ibn_gc ibn_ia ibn_ib ibn_ic ibn_cm ibn_out
 + ibp_ga ibp_gb ibp_gc ibp_ia ibp_ib ibp_ic ibp_cm ibp_out vcmx vcmaz
 
-* --- NMOS reference: IBIAS into a wide-swing cascoded diode (gate of MN0 on the pin).
-* MN0: 5 units (5 uA). MN0C: its cascode.
+* NMOS reference, 5 units
 XMN0C ibias vbnc n0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=5 ad=6.96 as=6.96 pd=49.9 ps=49.9
 XMN0 n0 ibias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 nf=5 ad=6.96 as=6.96 pd=49.9 ps=49.9
 
-* --- NMOS cascode bias vbnc: 1 uA into a diode of 1/16 unit (W/L = 2/16 against 8/4).
+* NMOS cascode bias vbnc, 1 uA
 XMNB vbnc vbnc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPB1 vbnc vbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
-* Start-up: vbnc's current comes from the PMOS bank, whose reference is sunk through a
-* cascode biased by vbnc: a loop with a zero-current state, which a supply ramp from 0
-* kept (the startup bench: vcmx at 0 V, OUT railed). XMSU1-12, a long PMOS (twelve
-* 0.42/20 in series, the kit's longest bin) with its gate on VSS, always leaks a fraction
-* of a uA into the vbnc diode, enough to turn the cascode on; in the on state it raises
-* vbnc by a fraction of the diode's overdrive.
+
+* start-up leak
+* vbnc and the PMOS bank feed each other, and a supply ramp from 0 left both at zero
+* current (startup bench). XMSU1-12 (twelve 0.42/20 in series, the kit's longest bin)
+* always leak a fraction of a uA into the vbnc diode to start the loop.
 XMSU1 su1 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMSU2 su2 VSS su1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMSU3 su3 VSS su2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -43,21 +33,20 @@ XMSU10 su10 VSS su9 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.1
 XMSU11 su11 VSS su10 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMSU12 vbnc VSS su11 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* --- PMOS reference: 2 uA sunk by the NMOS bank from a cascoded PMOS diode (gate of MP0 on
-* the top of the cascode, Sooch wide swing like the NMOS side).
+* PMOS reference, 2 uA
 XMNR n1 ibias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 nf=2 ad=2.78 as=2.78 pd=21.2 ps=21.2
 XMNRC vbp vbnc n1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=2 ad=2.78 as=2.78 pd=21.2 ps=21.2
 XMP0C vbp vbpc p0 VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=2 ad=5.57 as=5.57 pd=40.6 ps=40.6
 XMP0 p0 vbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 nf=2 ad=5.57 as=5.57 pd=40.6 ps=40.6
 
-* --- PMOS cascode bias vbpc: 1 uA from the NMOS bank into a diode of 1/16 unit.
+* PMOS cascode bias vbpc, 1 uA
 XMNB2 vbpc ibias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMPB vbpc vbpc VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* --- Gm tails: 12 units each, one bank side by side (same orientation, to be drawn common
-* centroid with the reference). The tail node moves with the input common mode from about
-* 0.9 V to VDD - 0.7 V; the cascode keeps the current within 0.03% over that (gm change with
-* CM, architecture budget).
+* Gm tails, 12 uA each
+* One bank, same orientation, to be drawn common centroid with the reference. The tail
+* node follows the input CM from about 0.9 V to VDD - 0.7 V, and the cascode holds the
+* current within 0.03% over that span.
 XMTA ta vbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=192 l=4 nf=12 ad=29.2 as=29.2 pd=222 ps=222
 XMTAC tail_a vbpc ta VDD sky130_fd_pr__pfet_g5v0d10v5 w=192 l=1 nf=12 ad=29.2 as=29.2 pd=222 ps=222
 XMTB tb vbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=192 l=4 nf=12 ad=29.2 as=29.2 pd=222 ps=222
@@ -65,7 +54,7 @@ XMTBC tail_b vbpc tb VDD sky130_fd_pr__pfet_g5v0d10v5 w=192 l=1 nf=12 ad=29.2 as
 XMTC tc vbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=192 l=4 nf=12 ad=29.2 as=29.2 pd=222 ps=222
 XMTCC tail_c vbpc tc VDD sky130_fd_pr__pfet_g5v0d10v5 w=192 l=1 nf=12 ad=29.2 as=29.2 pd=222 ps=222
 
-* --- 2.5 uA lines sourced into blocks (PMOS, 2.5 units: W = 40, two fingers), cascoded.
+* ibn lines, 2.5 uA sourced
 XMNGA sga vbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=6.96 as=6.96 pd=50.6 ps=50.6
 XMNGAC ibn_ga vbpc sga VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=6.96 as=6.96 pd=50.6 ps=50.6
 XMNGB sgb vbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=6.96 as=6.96 pd=50.6 ps=50.6
@@ -83,7 +72,7 @@ XMNCMC ibn_cm vbpc scm VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=6.96 as
 XMNOU sou vbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=6.96 as=6.96 pd=50.6 ps=50.6
 XMNOUC ibn_out vbpc sou VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=6.96 as=6.96 pd=50.6 ps=50.6
 
-* --- 2.5 uA lines sunk from blocks (NMOS, 2.5 units: W = 20, two fingers), cascoded.
+* ibp lines, 2.5 uA sunk
 XMPGA dga ibias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
 XMPGAC ibp_ga vbnc dga VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
 XMPGB dgb ibias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
@@ -101,9 +90,10 @@ XMPCMC ibp_cm vbnc dcm VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=2 ad=3.48 as
 XMPOU dou ibias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
 XMPOUC ibp_out vbnc dou VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
 
-* --- Reference levels: 2.5 uA into res_high_po (325 Ohm/sq at tt, w = 1 um): vcmx = 2.5 uA
-* x 598 kOhm (l = 1840 um) = 1.5 V; vcmaz = 2.5 uA x 320 kOhm (l = 985 um) = 0.8 V. The resistor's spread (about +/-15%) moves the levels by +/-0.2 V and +/-0.12 V,
-* inside the ranges of the X node and of the auxiliary pair's gates.
+* reference levels vcmx and vcmaz
+* 2.5 uA into res_high_po (325 Ohm/sq at tt) gives 1.5 V on 598 kOhm and 0.8 V on
+* 320 kOhm. The sheet's spread of about 15% moves them by 0.2 V and 0.12 V, inside the
+* ranges of the X node and of the auxiliary pair's gates.
 XMVX svx vbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=6.96 as=6.96 pd=50.6 ps=50.6
 XMVXC vcmx vbpc svx VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=6.96 as=6.96 pd=50.6 ps=50.6
 XRVX vcmx VSS VSS sky130_fd_pr__res_high_po w=1 l=1840

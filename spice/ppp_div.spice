@@ -1,11 +1,10 @@
-* ppp_div: the feedback divider, gain 10. res_high_po units of 10 kOhm: w = 4 um,
-* l = 121.8 um (head ~83 Ohm + body 325 Ohm/sq x 30.5 sq ~ 9.99 kOhm at typical).
-* Nine units OUT-FB, one unit FB-REF, all alike and in one row, so that the ratio (the
-* gain) rests on matching, not on the sheet value. Unit area 490 um2: body mismatch
-* 2.06%/sqrt(w*l) = 0.09%, head 6.3%/sqrt(w) of 83 Ohm = 0.03%, so the gain's sigma
-* ~ 0.95 x 0.1% ~ 0.1% (w = 1 um gave ~0.4%, too close to the +/-1% function row).
-* A dummy unit at each end of the row with both terminals on VSS, carrying no current.
-* Body b on VSS. 100 kOhm total: OUT at REF+0.5 V costs 5 uA.
+* ------------------------------------------------------------------------------
+* ppp_div.spice  feedback divider, gain 10
+* ------------------------------------------------------------------------------
+* Nine units from OUT to FB and one from FB to REF, all alike (10 kOhm, w = 4 um) and in
+* one row with a dummy at each end, so that the gain rests on matching and not on the
+* sheet value. The gain's sigma is about 0.1% (w = 1 um gave about 0.4%, too close to
+* the 1% limit).
 .subckt ppp_div out fb ref VSS
 XRd0 VSS VSS VSS sky130_fd_pr__res_high_po w=4 l=121.8
 XR1 out n1 VSS sky130_fd_pr__res_high_po w=4 l=121.8

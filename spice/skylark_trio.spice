@@ -1,40 +1,22 @@
-* skylark_trio: the whole hard block. ppp_analog (every analog block, 23 level shifters),
-* the sequencer ppp_seq (rtl/ppp_seq.sv, in d_cosim through Verilator) behind XSPICE
-* bridges, and the kit's 1.8 V buffers on DVDD on the 23 phases and on SYNC. Ports as doc/blocks.md.
-*
-* Logic glue, as modelled here (the logic inputs go straight to the bridges: a kit buffer
-* on CLK switched 3,200 times a DEM cycle and tripled the transient's time, measured on
-* 40 us of the dem bench: 57.7 s with input buffers, 18.7 s without):
-*   CLK RST_N TEST TS2..TS0 ->
-*   adc_bridge (one threshold at DVDD/2: never an unknown; 0.1 ns, an input stage's delay) ->
-*   d_cosim ppp_seq_cosim (0.8 ns output delay: clock to Q plus the dual-edge XOR) ->
-*   dac_bridge (0 / dvdd, 0.2 ns edges: a sky130_fd_sc_hd flop's output into one gate) ->
-*   sky130_fd_sc_hd__buf_1 on DVDD (the real edges the level shifters see; each drives one
-*   level shifter's input, about 15 fF with its wire) -> ppp_analog.
-* The dac_bridge's high level is the parameter dvdd, not the DVDD node: a bench that moves
-* DVDD away from dvdd (a supply ramp) drives the output buffers' inputs from a fixed level,
-* which only their gates see.
-*
-* The library: `make seq` builds build/seq/ppp_seq_cosim.so with `ngspice vlnggen`. signoff
-* puts the project's root for $ROOT in a deck and in the files it includes; ngspice lowers
-* the case of the path, so the project's root must have no capital letters. Run by hand
-* (plain ngspice) this file needs $ROOT replaced.
-*
-* Two views: skylark_trio_lb has the divider's tap (FB) and the feedback stage's sense
-* input (FBS) on two ports, so that the held bench can inject its loop-gain step in series
-* at the FB tap; skylark_trio, the block as delivered, joins them.
-*
-* Digital nodes (d_*) stay inside this subcircuit: XSPICE digital nodes can't be subcircuit
-* ports, so every port is analog and the bridges sit here.
-* Wire loads: cw_* estimate 100 um of route (about 10 fF) from each output buffer to its
-* level shifter; the shifters' own wires are ppp_analog's.
+* ------------------------------------------------------------------------------
+* skylark_trio.spice  hard block with its sequencer and logic glue
+* ------------------------------------------------------------------------------
+* skylark_trio_lb brings FB and FBS out on two ports, so that the held bench can inject
+* its loop-gain step in series at the tap. XSPICE digital nodes cannot be subcircuit
+* ports, so every port is analog and the bridges sit inside.
 .subckt skylark_trio_lb VDD VSS DVDD IBIAS INP INN FB FBS REF OUT CLK RST_N TEST TS2 TS1 TS0 SYNC
 
-* --- Analog to digital bridges (the first node of a bracketed list is the MSB).
+* input bridges, MSB first
+* The logic inputs go straight to the bridge. A kit buffer on CLK tripled the transient's
+* time (40 us of dem took 57.7 s with input buffers and 18.7 s without). One threshold
+* at DVDD/2 never gives an unknown, and 0.1 ns stands for an input stage's delay.
 ABIN [CLK RST_N TEST TS2 TS1 TS0] [d_clk d_rst_n d_test d_ts2 d_ts1 d_ts0] seq_in
 .model seq_in adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=0.1n fall_delay=0.1n)
 
-* --- The sequencer.
+* sequencer
+* `make seq` builds the library. signoff puts the project's root for $ROOT, and ngspice
+* lowers the case of the path, so the root must have no capital letters. Plain ngspice
+* needs $ROOT replaced by hand. The 0.8 ns delay is clock to Q plus the dual-edge XOR.
 ASEQ [d_clk d_rst_n d_test d_ts2 d_ts1 d_ts0]
 + [d_sync d_pho d_phd
 + d_in_a d_fbk_a d_azi_a d_azf_a d_amp_a d_sht_a d_nul_a
@@ -42,7 +24,10 @@ ASEQ [d_clk d_rst_n d_test d_ts2 d_ts1 d_ts0]
 + d_in_c d_fbk_c d_azi_c d_azf_c d_amp_c d_sht_c d_nul_c] seq_rtl
 .model seq_rtl d_cosim(simulation="$ROOT/build/seq/ppp_seq_cosim.so" delay=0.8n)
 
-* --- Digital to analog bridges.
+* output bridges
+* 0.2 ns edges, as a sky130_fd_sc_hd flop's output into one gate. The high level is the
+* parameter dvdd, not the DVDD node, so a bench that ramps DVDD still drives the output
+* buffers' inputs from a fixed level that only their gates see.
 ABOUT
 + [d_sync d_pho d_phd
 + d_in_a d_fbk_a d_azi_a d_azf_a d_amp_a d_sht_a d_nul_a
@@ -54,7 +39,9 @@ ABOUT
 + s_in_c s_fbk_c s_azi_c s_azf_c s_amp_c s_sht_c s_nul_c] seq_out
 .model seq_out dac_bridge(out_low=0 out_high={dvdd} t_rise=0.2n t_fall=0.2n)
 
-* --- Output buffers on DVDD, and the wire to each level shifter.
+* output buffers on DVDD
+* They give the real edges that the level shifters see, each into one shifter's input
+* (about 15 fF with its wire).
 XBO_SYNC s_sync VSS VSS DVDD DVDD SYNC sky130_fd_sc_hd__buf_1
 XBO_PHO s_pho VSS VSS DVDD DVDD pho sky130_fd_sc_hd__buf_1
 XBO_PHD s_phd VSS VSS DVDD DVDD phd sky130_fd_sc_hd__buf_1
@@ -79,6 +66,8 @@ XBO_AZF_C s_azf_c VSS VSS DVDD DVDD azf_c sky130_fd_sc_hd__buf_1
 XBO_AMP_C s_amp_c VSS VSS DVDD DVDD amp_c sky130_fd_sc_hd__buf_1
 XBO_SHT_C s_sht_c VSS VSS DVDD DVDD sht_c sky130_fd_sc_hd__buf_1
 XBO_NUL_C s_nul_c VSS VSS DVDD DVDD nul_c sky130_fd_sc_hd__buf_1
+
+* wire loads, 100 um of route from each buffer to its level shifter
 Cw_pho pho VSS 10f
 Cw_phd phd VSS 10f
 Cw_in_a in_a VSS 10f
@@ -103,14 +92,14 @@ Cw_amp_c amp_c VSS 10f
 Cw_sht_c sht_c VSS 10f
 Cw_nul_c nul_c VSS 10f
 
-* --- The analog part (1.8 V phases in the sequencer's vector order).
+* analog part, 1.8 V phases in the sequencer's vector order
 XANA VDD VSS DVDD IBIAS INP INN FB FBS REF OUT pho phd
 + in_a fbk_a azi_a azf_a amp_a sht_a nul_a
 + in_b fbk_b azi_b azf_b amp_b sht_b nul_b
 + in_c fbk_c azi_c azf_c amp_c sht_c nul_c ppp_analog
 .ends skylark_trio_lb
 
-* The hard block as delivered: the feedback stage senses the divider's tap FB itself.
+* block as delivered, FBS joined to FB
 .subckt skylark_trio VDD VSS DVDD IBIAS INP INN FB REF OUT CLK RST_N TEST TS2 TS1 TS0 SYNC
 XLB VDD VSS DVDD IBIAS INP INN FB FB REF OUT CLK RST_N TEST TS2 TS1 TS0 SYNC skylark_trio_lb
 .ends skylark_trio

@@ -1,9 +1,6 @@
-// ppp_seq_held: runs the sequencer in test mode through every TS value and prints the
-// held phase vector of each, for python/held_vectors.py (make held):
-//   held TS B23..B0      (sync pho phd in_a ... nul_c, most significant bit first)
-// Each held state is entered from the one before (a change of held state), and read
-// two steps after the request, when the count has stopped at h60 with the AZ stage in NUL.
-
+// -----------------------------------------------------------------------------
+// ppp_seq_held.sv  held phase vector of every TS value
+// -----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
 module ppp_seq_held;
@@ -14,6 +11,9 @@ module ppp_seq_held;
     ppp_seq_cosim dut (.din({clk, rst_n, test, ts}), .dout(v));
     always #(TCK / 2) clk = ~clk;
 
+    // Each state is entered from the one before and read two steps after the request, when
+    // the count has stopped at h60 with the AZ stage in NUL. python/held_vectors.py reads
+    // the lines "held TS B23..B0", MSB first.
     initial begin
         #(3.3 * TCK) rst_n = 1;
         #(40 * TCK);

@@ -1,16 +1,6 @@
-// ppp_seq_tb: a quick self-checking Icarus bench of the sequencer (not the full bench
-// against the model). It runs reset, two rotating cycles, a held state entered in the
-// middle of a step, a change of held state, and the release, and checks:
-//   - the roles of every step at mid-step against the architecture's table, and SYNC;
-//   - at most one gate switch of a stage closed; never AMP with NUL; never a stage's
-//     outputs on X1/X2 (AMP with IN or FBK, ppp_sw) while its SHT is closed;
-//   - no two break partners change at the same half tick, but for a stage's AMP closing
-//     with its SHT opening, which is allowed only while PHD shorts X1-X2;
-//   - dead band (PHO open) 1.5625 us, an AZ stage's SHT >= 1.2 us, NUL >= 14 us in rotation, NUL open
-//     >= 1 tick before the next boundary;
-//   - the reset configuration at once, and the held configuration.
-// It prints "failures = N" and "checks = M" and ends with $fatal on any failure.
-
+// -----------------------------------------------------------------------------
+// ppp_seq_tb.sv  quick self-checking testbench of the sequencer
+// -----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
 module ppp_seq_tb;
@@ -24,7 +14,7 @@ module ppp_seq_tb;
     ppp_seq_cosim dut (.din({clk, rst_n, test, ts}), .dout(v));
     always #(TCK / 2) clk = ~clk;
 
-    // Stage fields: [6] in [5] fbk [4] azi [3] azf [2] amp [1] sht [0] nul.
+    // stage fields, [6] in [5] fbk [4] azi [3] azf [2] amp [1] sht [0] nul
     function automatic logic [6:0] stg(input logic [23:0] x, input int k);
         return x[20 - 7 * k -: 7];
     endfunction
@@ -37,7 +27,7 @@ module ppp_seq_tb;
         end
     endtask
 
-    // Expected roles: 0 input, 1 feedback, 2 AZF, 3 AZI; [step][stage].
+    // expected roles [step][stage], 0 input, 1 feedback, 2 AZF, 3 AZI
     int role [6][3] = '{'{0, 1, 2}, '{0, 3, 1}, '{2, 0, 1}, '{1, 0, 3}, '{1, 2, 0}, '{3, 1, 0}};
 
     task automatic check_step(input int step);  // 1..6, at mid-step
@@ -55,7 +45,8 @@ module ppp_seq_tb;
         check(v[22] && !v[21], $sformatf("PHO closed, PHD open in step %0d", step));
     endtask
 
-    // Monitor: every output change, at the half tick where it happens.
+    // monitor of every output change
+    // AMP and SHT of a stage may move on the same half tick only while PHD shorts X1-X2.
     logic [23:0] last;
     realtime pho_fall = -1, sht_rise [3], nul_rise [3], nul_fall [3];
     real min_sht = 1e9, min_nul = 1e9, max_dead = 0, min_dead = 1e9, min_gap = 1e9;
@@ -78,8 +69,8 @@ module ppp_seq_tb;
                 check($countones(c[6:3]) <= 1, $sformatf("stage %0d: two gate switches moved at once", k));
                 check(!(c[0] && (c[2] || c[1])), $sformatf("stage %0d: NUL moved with a partner", k));
                 if (c[1] && s[1]) sht_rise[k] = $realtime;
-                // the AZ stage's SHT, before its NUL (a stage entering a working role
-                // also shorts its outputs from h2 to h3, which is not that pulse)
+                // Only the AZ stage's SHT before its NUL counts. A stage entering a
+                // working role also shorts its outputs from h2 to h3.
                 if (c[1] && !s[1] && rotating && (s[4] || s[3])) min_sht = ($realtime - sht_rise[k] < min_sht) ? $realtime - sht_rise[k] : min_sht;
                 if (c[0] && s[0]) nul_rise[k] = $realtime;
                 if (c[0] && !s[0]) begin
@@ -105,9 +96,12 @@ module ppp_seq_tb;
     localparam real STEP = 32 * TCK;
     realtime t0;
     initial begin
+        // reset configuration
         #(3.3 * TCK);
         check(v == {1'b1, 1'b1, 1'b0, 7'b1000100, 7'b0100100, 7'b0001010}, "reset configuration");
         rst_n = 1;
+
+        // two rotating cycles
         // The first event after the release is h3 of step 1 (two synchronising flops).
         @(posedge clk); @(posedge clk); @(negedge clk);
         t0 = $realtime - 3 * TCK / 2;   // time of h0 of step 1
@@ -118,14 +112,16 @@ module ppp_seq_tb;
                 check_step(s);
             end
         rotating = 0;
-        // Hold state 4 from the middle of step 3 of the third cycle.
+
+        // state 4 held from the middle of step 3 of the third cycle
         #(t0 + (14 + 0.4) * STEP - $realtime);
         test = 1; ts = 4;
         #(2 * STEP);
         check_step(4);
         #(3 * STEP);
         check_step(4);
-        // Change to state 0 (holds state 1), then release.
+
+        // change to state 0, which holds state 1, then release
         ts = 0;
         #(1.5 * STEP);
         check_step(1);
@@ -134,9 +130,11 @@ module ppp_seq_tb;
         check_step(1);
         #(1.2 * STEP);
         check_step(2);
-        // Random TEST/TS changes at random half ticks (requests during boundaries, at
-        // h61..h63, releases before h7): the monitor's checks hold throughout; each
-        // state, held for two steps at the end, must be reached.
+
+        // random TEST and TS changes
+        // They land on random half ticks (requests during boundaries, at h61..h63, and
+        // releases before h7) while the monitor checks. Every state, held for two steps
+        // at the end, must then be reached.
         begin
             seed = 7;
             for (int k = 0; k < 300; k++) begin
@@ -152,7 +150,8 @@ module ppp_seq_tb;
             test = 0;
             #(1.5 * STEP);
         end
-        // Reset in the middle of a step, away from any edge: the reset configuration at once.
+
+        // reset in the middle of a step, away from any edge
         #(0.3 * STEP + 100);
         rst_n = 0;
         #5;
@@ -162,6 +161,8 @@ module ppp_seq_tb;
         check_step(1);
         #(STEP);
         check_step(2);
+
+        // timing figures
         $display("dead_band_us = %0.4f (min %0.4f)", max_dead / 1000, min_dead / 1000);
         $display("min_sht_us = %0.4f", min_sht / 1000);
         $display("min_nul_us = %0.4f", min_nul / 1000);

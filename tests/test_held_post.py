@@ -1,5 +1,6 @@
-"""Tests of the held bench's post script (python/held_post.py) on a synthetic held run with
-known settling, loop and bandwidth, and on missing or garbled waveform files."""
+# ------------------------------------------------------------------------------
+# test_held_post.py  held post script on synthetic held runs
+# ------------------------------------------------------------------------------
 import math
 import os
 
@@ -17,8 +18,7 @@ FC = 90e3                                           # closed-loop bandwidth
 
 def synthetic_run(dt=5e-9, k40=K, k0=K):
     t = np.arange(0.0, hp.T_END + 1e-6, dt)
-    # OUT-REF: -0.4 V, then +0.4 V with a first-order settle at T_ENTER, a 10 mV first-order
-    # step at T_BW, back to 0 at T_ZERO
+    # OUT-REF from -0.4 V to +0.4 V at T_ENTER, 10 mV more at T_BW, 0 at T_ZERO
     vo = np.full_like(t, -0.4)
     a = t >= hp.T_ENTER
     vo[a] = 0.4 - 0.8 * np.exp(-(t[a] - hp.T_ENTER) / TAU_SETTLE)
@@ -28,7 +28,7 @@ def synthetic_run(dt=5e-9, k40=K, k0=K):
     z = t >= hp.T_ZERO
     vo[z] = 0.41 * np.exp(-(t[z] - hp.T_ZERO) / TAU_SETTLE)
     vin = np.where(t >= hp.T_BW, 0.041, 0.04)
-    # injection responses: a 0.5 mV step at T_INJ, and back at T_INJ2
+    # 0.5 mV injection at T_INJ, and back at T_INJ2
     fb = np.full_like(t, 1.04)
     fbs = fb.copy()
     for t0, sgn, k in ((hp.T_INJ, 1.0, k40), (hp.T_INJ2, -1.0, k0)):
@@ -38,7 +38,7 @@ def synthetic_run(dt=5e-9, k40=K, k0=K):
         idx = np.nonzero(sel)[0][:n]
         fb[idx] += sgn * 0.5e-3 * ret[:n]
         fbs[idx] += sgn * 0.5e-3 * fwd[:n]
-        # after the response window the step stays
+        # the step stays after the response window
         rest = np.nonzero(sel)[0][n:]
         fb[rest] += sgn * 0.5e-3 * ret[n - 1]
         fbs[rest] += sgn * 0.5e-3 * fwd[n - 1]

@@ -1,4 +1,6 @@
-"""Tests of python/held_vectors.py: parsing the bench's lines and writing a state's deck."""
+# ------------------------------------------------------------------------------
+# test_held_vectors.py  held vectors parsed and written as decks
+# ------------------------------------------------------------------------------
 
 import os
 import sys
@@ -8,8 +10,8 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
 import held_vectors as hv  # noqa: E402
 
-# Step 1 (A input, B feedback, C AZF in NUL) and step 4 (B input, A feedback, C AZI in NUL),
-# typed from the architecture's table; the others are distinct filler vectors.
+# step 1 (A input, B feedback, C AZF in NUL) and step 4 (B input, A feedback, C AZI in NUL)
+# The other vectors are distinct fillers.
 STATE1 = "110" "1000100" "0100100" "0001001"
 STATE4 = "010" "0100100" "1000100" "0010001"
 

@@ -1,5 +1,6 @@
-"""Tests of the benches' measurement helpers (python/ppp_meas.py) on signals with known
-answers, in both orders where a sign or an edge could be swapped, and on garbled input."""
+# ------------------------------------------------------------------------------
+# test_ppp_meas.py  measurement helpers on signals with known answers
+# ------------------------------------------------------------------------------
 import math
 
 import numpy as np
@@ -9,7 +10,9 @@ from ppp_meas import (MeasureError, bandwidth_3db, dem_line, loop_gain_pm, read_
                       settle_time)
 
 
-# ---------- read_figures
+# ------------------------------------------------------------------------------
+# read_figures
+# ------------------------------------------------------------------------------
 
 def test_read_figures_known():
     text = "noise\nfbp_v = 0.0401\n  fbn_v = -3.9e-02 \nother = 5\n"
@@ -28,7 +31,11 @@ def test_read_figures_refuses(text):
         read_figures(text, ["fbp_v", "fbn_v"])
 
 
-# ---------- dem_line (design review F3: offset is the intercept, gain the slope)
+# ------------------------------------------------------------------------------
+# dem_line
+# ------------------------------------------------------------------------------
+
+# The offset is the line's intercept and the gain its slope (design review F3).
 
 def _line(gain_fb, vos, vin=0.04, divider=10.0):
     fbp, fbn = gain_fb * vin + vos, -gain_fb * vin + vos
@@ -50,7 +57,7 @@ def test_dem_line_negative_offset_and_gain_error():
 
 
 def test_dem_line_offset_not_read_as_gain():
-    # one +40 mV cycle alone would read 50 uV as 0.125% of gain (F3): the pair must not
+    # one +40 mV cycle alone would read 50 uV as 0.125% of gain
     r = dem_line(*_line(1.0, 50e-6))
     assert r["gain_err_pct"] == pytest.approx(0.0, abs=1e-9)
     assert r["offset_uv"] == pytest.approx(50.0, abs=1e-6)
@@ -74,7 +81,9 @@ def test_dem_line_refuses(bad):
         dem_line(*bad)
 
 
-# ---------- settle_time
+# ------------------------------------------------------------------------------
+# settle_time
+# ------------------------------------------------------------------------------
 
 def test_settle_time_exponential():
     tau = 5e-6
@@ -109,7 +118,11 @@ def test_settle_time_refuses_unsettled_and_garbled():
         settle_time(t[::-1], t, 0.0, 0.0, 1e-3)
 
 
-# ---------- loop gain by series injection, T(s) = K / (s (1 + s/p))
+# ------------------------------------------------------------------------------
+# loop gain by series injection
+# ------------------------------------------------------------------------------
+
+# T(s) = K / (s (1 + s/p))
 
 def _inject(K, p, t_end=200e-6, dt=2e-9):
     """Step responses of v_fwd and v_ret for a unit step injected in series:
@@ -125,7 +138,7 @@ def _inject(K, p, t_end=200e-6, dt=2e-9):
         x = x + dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
         out[i] = x[0]
     t = np.arange(1, n + 1) * dt
-    # prepend the instant before the step
+    # the instant before the step
     t = np.concatenate(([0.0], t))
     v_ret = -np.concatenate(([0.0], out))
     v_fwd = v_ret + np.concatenate(([0.0], np.ones(n)))
@@ -153,7 +166,7 @@ def test_loop_gain_pm_swapped_sides_fail():
     K, p = 2 * math.pi * 100e3, 2 * math.pi * 400e3
     t, fwd, ret = _inject(K, p, dt=5e-9)
     pm_ref, _ = _analytic(K, p)
-    # swapping forward and return sides inverts T: it must not read the same margin
+    # swapped sides invert T and must not read the same margin
     try:
         pm, _ = loop_gain_pm(t, ret, fwd, 0.0, t[-1])
     except MeasureError:
@@ -167,7 +180,9 @@ def test_loop_gain_pm_refuses_no_crossing():
         loop_gain_pm(t, np.ones_like(t), np.zeros_like(t), 0.0, 1e-4)
 
 
-# ---------- closed-loop bandwidth from a step
+# ------------------------------------------------------------------------------
+# closed-loop bandwidth from a step
+# ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("fc", [50e3, 120e3])
 def test_bandwidth_first_order(fc):

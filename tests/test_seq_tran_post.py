@@ -1,4 +1,6 @@
-"""Tests of python/seq_tran_post.py on synthetic 5 V phase records with known answers."""
+# ------------------------------------------------------------------------------
+# test_seq_tran_post.py  sequence figures on synthetic phase records
+# ------------------------------------------------------------------------------
 
 import os
 import sys
@@ -15,7 +17,7 @@ ROLE_GATE = {"in": "in", "fb": "fbk", "azf": "azf", "azi": "in"}
 
 def sequence(steps=13):
     """Phase levels per half tick of a rotating sequence, by the boundary rules of
-    doc/blocks.md and rtl/ppp_seq.sv, starting from reset's state at h2 of step 1."""
+    rtl/ppp_seq.sv, starting from reset's state at h2 of step 1."""
     state = {name: 0 for name in post.PHASES}
     state.update(pho=1, in_a=1, amp_a=1, fbk_b=1, amp_b=1, azf_c=1, sht_c=1)
     rows, cur, prev, h = [], 0, 0, 2
@@ -108,7 +110,7 @@ def test_sht_with_outputs_on_x_in_the_dead_band_is_allowed():
     rows[k]["sht_b"] = 1
     assert post.analyse(*record(rows))["overlap_errors"] == 0
     rows = sequence()
-    rows[k - 30]["sht_b"] = 1          # mid-step: counted
+    rows[k - 30]["sht_b"] = 1          # mid-step, counted
     assert post.analyse(*record(rows))["overlap_errors"] == 1
 
 

@@ -1,13 +1,14 @@
-* az_ac: the auto-zero loop of one stage (ppp_gm + ppp_sw in NUL + ppp_int), broken at the
-* aux-pair gates for AC only: Lbp/Lbn (1 GH) close it at DC, so that the loop itself sets
-* the operating point, and Cip/Cin (1 F) inject a differential AC voltage there. Loop gain
-* T = -(v(azp)-v(azn)) / (v(azpg)-v(azng)); az_ugf_khz where |T| = 1, az_pm_deg = 180 +
-* phase(T) there. A second, separate ppp_int (XI2) with its inputs on ideal sources at the
-* loop's own input voltages gives the integrator's DC gain A_int (at 1 mHz, where C_AZ is
-* open next to the OTA's output resistance).
-* Bench stand-ins (bench only): ideal VDD, 12 uA tail, 2.5 uA ibn/ibp sources, vcmx 1.5 V,
-* vcmaz 0.8 V, the 1 GH / 1 F loop-breaking elements, switch controls as DC levels
-* (gate side AZF, output side NUL; AMP, SHT, IN, FBK, AZI open). Vos = 5 mV on gp.
+az_ac: auto-zero loop of one stage in NUL (.ac)
+* ------------------------------------------------------------------------------
+* az_ac.sp  auto-zero loop gain and integrator DC gain
+* ------------------------------------------------------------------------------
+* The loop is broken at the aux-pair gates for AC only. Lbp/Lbn (1 GH) close it at DC,
+* so that the loop sets its own operating point, and Cip/Cin (1 F) inject there, with
+* T = -(v(azp)-v(azn)) / (v(azpg)-v(azng)). A_int is read at 1 mHz on a second ppp_int
+* (XI2) whose inputs sit at the loop's own input voltages, where C_AZ is open next to
+* the OTA's output resistance.
+
+* bench stand-ins for bias and levels
 .param vcmx=1.5 vcmaz=0.8 vref=1.0
 Vdd vdd 0 {vdd}
 Vbs vbs 0 {vdd}
@@ -27,14 +28,20 @@ Vinn inn 0 0
 Vxp xp 0 {vcmx}
 Vxn xn 0 {vcmx}
 Vcmxs cmx 0 {vdd-1.25}
+
+* 5 mV offset on gp
 Vos gp gps 5m
+
+* switch controls, AZF and NUL closed, the rest open
 Von1 on_h 0 {vdd}
 Voff1 off_h 0 0
-* gate side: AZF closed; output side: NUL closed; others open
+
+* stage, switches and integrator
 XS vdd 0 inp inn fb ref gps gn op on xp xn ip in cmc cmx cmi
 + off_h on_h off_h on_h off_h on_h on_h off_h off_h on_h off_h on_h on_h off_h ppp_sw
 XG vdd 0 gp gn tail op on cmc azpg azng ibng ibpg ppp_gm
 XI vdd 0 ip in azp azn op on cmi vcmx vcmaz ibni ibpi ppp_int
+
 * loop break at the aux gates
 Lbp azp azpg 1e9
 Lbn azn azng 1e9
@@ -42,16 +49,22 @@ Cip azpg injp 1
 Cin azng injn 1
 Vinjp injp 0 dc 0 ac 0.5
 Vinjn injn 0 dc 0 ac 0.5 180
+
 * separate integrator for A_int
 Vip2 ip2 0 dc {vcmx} ac 0
 Vin2 in2 0 dc {vcmx} ac 0
 XI2 vdd 0 ip2 in2 azp2 azn2 ip2 in2 cmi2 vcmx vcmaz ibni2 ibpi2 ppp_int
+
+* starting point
 .nodeset v(xg.fp)=0.25 v(xg.fn)=0.25 v(xg.gbp)=1.1 v(xg.gbn)=1.1 v(op)=1.5 v(on)=1.5 v(azp)=0.8 v(azn)=0.8 v(cmc)={vdd-1.25} v(cmi)={vdd-1.25}
 .nodeset v(ip)=1.5 v(in)=1.5 v(xi.dyc)={vdd-0.3} v(xi.cmfb)=0.8 v(xi.ex)=0.9 v(xi.fa)={vdd-0.4} v(xi.fb)={vdd-0.4}
 .nodeset v(xi.pbi)={vdd-1.1} v(ibpi)={vdd-1.5} v(xg.pb)={vdd-1.05} v(ibpg)={vdd-1.65} v(xg.lp)={vdd-0.4} v(xg.ln)={vdd-0.4} v(tail)=1.9
 .options reltol=1e-6 abstol=1e-14
+
 .control
 set noaskquit
+
+* operating point
 op
 let cm_stage = (v(op)+v(on))/2
 let cm_int = (v(azp)+v(azn))/2
@@ -64,6 +77,8 @@ let vipv = v(ip)
 let vinv = v(in)
 set vip = "$&vipv"
 set vin = "$&vinv"
+
+* loop gain
 ac dec 40 100 100meg
 let t = -(v(azp)-v(azn))/(v(azpg)-v(azng))
 let tdb = db(t)
@@ -74,7 +89,8 @@ let ugf_khz = ugf/1e3
 let pm = 180 + phu
 echo "az_ugf_khz = $&ugf_khz"
 echo "az_pm_deg = $&pm"
-* --- A_int on the separate integrator, inputs at the loop's own voltages ---
+
+* A_int at the loop's own input voltages
 alter @Vinjp[acmag] = 0
 alter @Vinjn[acmag] = 0
 alter @Vip2[dc] = $vip

@@ -1,30 +1,11 @@
-* az_loops: loop figures of one stage's auto-zero (ppp_gm + ppp_sw + ppp_int), by .ac.
-*   pm_az_deg, ugf_az_khz : the AZ loop (stage + integrator, NUL closed), broken at the aux
-*                           pair's gates: Lbp/Lbn (1 GH) close it at DC, Cip/Cin (1 F)
-*                           inject a differential voltage; T = -v(azp-azn)/v(azpg-azng).
-*   pm_azcm_sht_deg, pm_azcm_nul_deg, pm_azcm_open_deg : the stage-CM loop (op/on CM ->
-*                           ppp_int's CM sense -> cmi -> cmc -> loads -> op/on) with SHT
-*                           closed, with NUL closed, and with both open (after NUL opens,
-*                           before AMP closes).
-*   pm_intcm_deg          : the integrator's output-CM loop (azp/azn CM -> PMOS DD pairs ->
-*                           node cmfb inside ppp_int -> output sinks -> azp/azn), in NUL.
-* CM loops by two injections at one node of the loop that only gates load downstream
-* (Middlebrook's double injection reduced to a unilateral break): run A injects a CM current
-* into the sensed node (op/on, or azp/azn) and gives H1 = v(node N)/v_cm; run B injects a
-* current into N (cmi, or cmfb inside ppp_int, reached as xi.cmfb) and gives H2 = v_cm/v(N).
-* The loop gain is T = -H1 H2, exact for a break at gates, and every other loop stays closed
-* (except the AZ loop, whose break at the aux gates is AC-grounded by Cip/Cin: it is
-* differential and does not couple to the CM loops in a symmetric circuit).
-* DC point: the bench's 1 GH inductors Lnp/Lnn from op/on to ip/in keep the NUL operating
-* point in every state (the AZ loop defines it, F9), while at AC they are open, so the
-* switches alone set the state; in the open state Lsh (1 GH) across op/on holds the outputs'
-* difference at DC only (nothing defines it in the chip but the charge left by SHT). In SHT
-* and open the aux gates are held at their NUL values through Lhp/Lhn (DC only) and the
-* integrator, whose inputs then see no difference, may sit anywhere: it takes no part in
-* the stage-CM loop in those states.
-* Wire loads as in ppp_core: 8 fF on op/on and cmc.
-* Bench stand-ins (bench only): ideal VDD, 12 uA tail, 2.5 uA ibn/ibp sources, vcmx 1.5 V,
-* vcmaz 0.8 V, REF 1.0 V, the loop-breaking L/C, switch controls as DC levels (gate side AZF).
+az_loops: auto-zero loops of one stage (.ac)
+* ------------------------------------------------------------------------------
+* az_loops.sp  auto-zero loops of one stage
+* ------------------------------------------------------------------------------
+* The AZ loop (NUL closed), the stage-CM loop in NUL, SHT and open, and the integrator's
+* output-CM loop in NUL, on ppp_gm, ppp_sw and ppp_int.
+
+* bench stand-ins for bias and levels
 .param vcmx=1.5 vcmaz=0.8 vref=1.0
 Vdd vdd 0 {vdd}
 Vbs vbs 0 {vdd}
@@ -42,26 +23,38 @@ Vinn inn 0 0
 Vxp xp 0 {vcmx}
 Vxn xn 0 {vcmx}
 Vcmxs cmx 0 {vdd-1.25}
-* switch controls: AZF closed on the gate side; output side set per state below
+
+* switch controls, AZF closed and the output side set per state
 Von1 on_h 0 {vdd}
 Voff1 off_h 0 0
 Vsh sht_h 0 0
 Vshb sht_hb 0 {vdd}
 Vnl nul_h 0 {vdd}
 Vnlb nul_hb 0 0
+
+* stage, switches and integrator
 XS vdd 0 inp inn fb ref gp gn op on xp xn ip in cmc cmx cmi
 + off_h on_h off_h on_h off_h on_h on_h off_h off_h on_h sht_h sht_hb nul_h nul_hb ppp_sw
 XG vdd 0 gp gn tail op on cmc azpg azng ibng ibpg ppp_gm
 XI vdd 0 ip in azp azn op on cmi vcmx vcmaz ibni ibpi ppp_int
+* wire loads, 8 fF
 Cw_op op 0 8f
 Cw_on on 0 8f
 Cw_cmc cmc 0 8f
-* DC-only paths (see above)
+
+* DC-only paths
+* Lnp/Lnn keep the NUL operating point in every state (the AZ loop defines it, design
+* review F9) and are open at AC, so the switches alone set the state. In the open state
+* Lsh holds the outputs' difference at DC, which in the chip only SHT's charge defines.
 Lnp op ip 1e9
 Lnn on in 1e9
 Lsh op sh 1e9
 Rsh sh on 1e15
-* AZ loop break at the aux gates, with a DC hold used in SHT and open
+
+* AZ loop break at the aux gates
+* Lbp/Lbn close the loop at DC and Cip/Cin inject a differential voltage. In SHT and open
+* the gates are held at their NUL values through Lhp/Lhn instead, and the integrator may
+* sit anywhere, as it takes no part in the stage-CM loop there.
 Lbp azp bp 1e9
 Rbp bp azpg 1m
 Lbn azn bn 1e9
@@ -76,20 +69,30 @@ Lhp hp hp2 1e9
 Rhp hp2 azpg 1e15
 Lhn hn hn2 1e9
 Rhn hn2 azng 1e15
-* current injections (AC only)
+
+* CM injections, AC only
+* A CM loop is measured by two runs at a node N that only gates load downstream. Run A
+* injects a CM current into the sensed node (op/on or azp/azn) for H1 = v(N)/v_cm, and
+* run B injects into N (cmi, or xi.cmfb) for H2 = v_cm/v(N). T = -H1 H2 is exact for a
+* break at gates, with every other loop closed. The AZ loop's break is AC-grounded by
+* Cip/Cin, and being differential it does not couple to the CM loops.
 Iop 0 op dc 0 ac 0
 Ion 0 on dc 0 ac 0
 Icmi 0 cmi dc 0 ac 0
 Iazp 0 azp dc 0 ac 0
 Iazn 0 azn dc 0 ac 0
 Icmf 0 xi.cmfb dc 0 ac 0
+
+* starting point
 .nodeset v(xg.fp)=0.25 v(xg.fn)=0.25 v(xg.gbp)=1.1 v(xg.gbn)=1.1 v(op)=1.5 v(on)=1.5 v(azp)=0.8 v(azn)=0.8 v(cmc)={vdd-1.25} v(cmi)={vdd-1.25}
 .nodeset v(ip)=1.5 v(in)=1.5 v(xi.dyc)={vdd-0.3} v(xi.cmfb)=0.8 v(xi.ex)=0.9 v(xi.fa)={vdd-0.4} v(xi.fb)={vdd-0.4}
 .nodeset v(xi.pbi)={vdd-1.1} v(ibpi)={vdd-1.5} v(xg.pb)={vdd-1.05} v(ibpg)={vdd-1.65} v(xg.lp)={vdd-0.4} v(xg.ln)={vdd-0.4} v(tail)=1.9
 .options reltol=1e-6 abstol=1e-14
+
 .control
 set noaskquit
-* ================= NUL =================
+
+* operating point in NUL
 op
 let cm_stage = (v(op)+v(on))/2
 let cm_int = (v(azp)+v(azn))/2
@@ -103,7 +106,8 @@ set vazpv = "$&vazp"
 set vaznv = "$&vazn"
 let vddv = v(vdd)
 set vddq = "$&vddv"
-* --- AZ loop ---
+
+* AZ loop
 alter @Vinjp[acmag] = 0.5
 alter @Vinjn[acmag] = 0.5
 ac dec 20 1 1g
@@ -118,7 +122,8 @@ echo "ugf_az_khz = $&ugf_az_khz"
 echo "pm_az_deg = $&pm_az_deg"
 alter @Vinjp[acmag] = 0
 alter @Vinjn[acmag] = 0
-* --- stage CM loop in NUL: run A (CM current into op/on), run B (current into cmi) ---
+
+* stage CM loop in NUL
 alter @Iop[acmag] = 1
 alter @Ion[acmag] = 1
 ac dec 20 1 1g
@@ -141,7 +146,8 @@ echo "ugf_azcm_nul_khz = $&ugf_azcm_nul_khz"
 echo "pm_azcm_nul_deg = $&pm_azcm_nul_deg"
 echo "t0_azcm_nul_db = $&t0"
 alter @Icmi[acmag] = 0
-* --- integrator output CM loop (NUL): run A into azp/azn, run B into cmfb ---
+
+* integrator output CM loop in NUL
 alter @Iazp[acmag] = 1
 alter @Iazn[acmag] = 1
 ac dec 20 1 1g
@@ -162,7 +168,8 @@ let pm_intcm_deg = 180 + phu
 echo "ugf_intcm_khz = $&ugf_intcm_khz"
 echo "pm_intcm_deg = $&pm_intcm_deg"
 alter @Icmf[acmag] = 0
-* ================= SHT and open: aux gates held at their NUL values =================
+
+* stage CM loop in SHT and open, aux gates held
 alter @Vhp[dc] = $vazpv
 alter @Vhn[dc] = $vaznv
 alter Rbp 1e15

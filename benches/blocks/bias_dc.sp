@@ -1,5 +1,9 @@
-* ppp_bias block bench: output currents against compliance, reference levels, supply current.
-* Bench stand-ins: ideal 5 uA IBIAS and ideal voltage sources as loads.
+bias_dc: ppp_bias currents, compliance, levels and supply current
+* ------------------------------------------------------------------------------
+* bias_dc.sp  ppp_bias outputs against compliance
+* ------------------------------------------------------------------------------
+
+* bench stand-ins, ideal IBIAS and ideal sources as loads
 Vvdd VDD 0 {vdd}
 Ib VDD ibias 5u
 Vta tail_a 0 1.0
@@ -21,9 +25,14 @@ Vp5 ibp_ib 0 {vdd-1.2}
 Vp6 ibp_ic 0 {vdd-1.2}
 Vp7 ibp_cm 0 {vdd-1.2}
 Vp8 ibp_out 0 {vdd-1.2}
+
+* bias block
 X1 VDD 0 ibias tail_a tail_b tail_c ibn_ga ibn_gb ibn_gc ibn_ia ibn_ib ibn_ic ibn_cm ibn_out
 + ibp_ga ibp_gb ibp_gc ibp_ia ibp_ib ibp_ic ibp_cm ibp_out vcmx vcmaz ppp_bias
+
 .control
+
+* operating point
 op
 let ita = i(Vta)*1e6
 let itb = i(Vtb)*1e6
@@ -40,6 +49,8 @@ echo "vcmx_v = $&vx"
 echo "vcmaz_v = $&vz"
 echo "idd_ua = $&idd"
 print v(x1.vbp) v(x1.vbpc) v(x1.vbnc) v(ibias) v(x1.n0) v(x1.ta) v(x1.tb)
+
+* tail current over the tail's span
 let vmax = v(VDD)
 let vhi = vmax - 0.8
 set vmaxs = $&vmax
@@ -48,7 +59,7 @@ dc Vta 0.5 $vmaxs 0.01
 let it = i(Vta)*1e6
 meas dc tmin min it
 meas dc tmax max it
-* compliance: current change from 1.0 V to VDD - 0.6 V
+* change from 1.0 V to VDD - 0.8 V
 meas dc t1 find it at=1.0
 meas dc t2 find it at=$vhis
 let dpct = 100*(t2-t1)/t1

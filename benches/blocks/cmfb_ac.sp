@@ -1,20 +1,17 @@
 cmfb_ac: summing-node CM loop (ppp_cmfb) with PHO closed and with PHO open (.ac)
-* Loop gain by Middlebrook voltage injection at the CMFB's inputs: the same vinj sits in
-* series between each X node and the CMFB's gate on it (xpg, xng); the CMFB answers only to
-* the sum of its gates, so T = -(v(xp)+v(xn))/(v(xpg)+v(xng)) is the CM loop gain, exact
-* while the gates' impedance (fF) is far above the X nodes'. The whole main loop is in place.
-* PHO closed: the X nodes carry ppp_out's Miller capacitors (~25 pF). PHO open (and PHD
-* closed, as in the dead band): only the Gm stages' outputs and the switches (~1 pF); the
-* output stage's Miller nodes then have no DC path, so the operating point holds them by
-* the off switches' leakage alone (OUT's level there is not a figure). First, a .dc sweep of
-* the stand-in's cmc working point over the contract's range (VDD-2.0 to VDD-0.6 V) prints
-* the X CM error from vcmx at both ends.
-*
-* BENCH-ONLY STAND-IN: the Gm stages (ppp_gm, another block, not built yet) are behavioural
-* VCCS models, two working stages of gm = 150 uS (into op +gm*v/2, into on -gm*v/2), per X
-* node and stage 50 MOhm to 1.5 V and 0.3 pF; cmc acts as a PMOS load gate,
-* d(I into each X node)/d(cmc) = -20 uS per stage (parameter gcmc: --at gcmc=40e-6 checks a
-* stiffer load) around cmc0 = VDD-1.2 V, with 0.15 pF of gate load per stage. Bias stand-ins: ideal 2.5 uA ibn / ibp, vcmx = 1.5 V source.
+* ------------------------------------------------------------------------------
+* cmfb_ac.sp  summing-node CM loop with PHO closed and open
+* ------------------------------------------------------------------------------
+* The same vinj sits in series between each X node and the CMFB's gate on it. The CMFB
+* answers only to the sum of its gates, so T = -(v(xp)+v(xn))/(v(xpg)+v(xng)) is the CM
+* loop gain, exact while the gates' impedance is far above the X nodes'.
+* With PHO open the output stage's Miller nodes have no DC path, and the operating point
+* holds them by the off switches' leakage alone. OUT's level there is not a figure.
+
+* Gm stage stand-in, bench only
+* Two working stages of 150 uS, each X node with 50 MOhm to 1.5 V and 0.3 pF. cmc acts
+* as a PMOS load gate of -20 uS a stage (gcmc, --at gcmc=40e-6 for a stiffer load)
+* around VDD - 1.2 V, with 0.15 pF of gate a stage.
 .param gcmc=20u
 .subckt gm_stub gp gn op on cmc cmc0 vcm
 Gp 0 op gp gn 75u
@@ -28,12 +25,15 @@ Cn on 0 0.3p
 Cc cmc 0 0.15p
 .ends gm_stub
 
+* supplies and bench stand-ins
 Vdd vdd 0 {vdd}
 Vref ref 0 1.0
 Vcmx vcmx 0 1.5
 Vcmc0 cmc0 0 {vdd-1.2}
 Vinp inp 0 dc 1.0
 Vinn inn 0 dc 1.0
+
+* main loop and CMFB, injection at the CMFB gates
 Xa inp inn xp xn cmx cmc0 vcmx gm_stub
 Xb ref fb xp xn cmx cmc0 vcmx gm_stub
 Xdiv out fb ref 0 ppp_div
@@ -42,20 +42,25 @@ Vinjp xpg xp dc 0 ac 1
 Vinjn xng xn dc 0 ac 1
 Xcm vdd 0 xpg xng vcmx cmx ibn_c ibp_c ppp_cmfb
 CL out 0 10p
+
+* bias stand-ins
 Iibn_o 0 ibn_o 2.5u
 Iibp_o ibp_o 0 2.5u
 Iibn_c 0 ibn_c 2.5u
 Iibp_c ibp_c 0 2.5u
+
+* held state, PHO closed and PHD open
 Vpho pho_h 0 {vdd}
 Vphob pho_hb 0 0
 Vphd phd_h 0 0
 Vphdb phd_hb 0 {vdd}
+
 .control
 op
 let vddv = v(vdd)
 set vddval = "$&vddv"
-* --- range: the stages' cmc need moved over VDD-2.0 to VDD-0.6 V (the contract's range);
-* the X CM error from vcmx at both ends, PHO closed
+
+* X CM error over the cmc range, VDD - 2.0 V to VDD - 0.6 V
 let cmlo = vddv - 2.0
 let cmhi = vddv - 0.6
 let swlo = cmlo - 0.05
@@ -68,7 +73,8 @@ meas dc xcm_lo find xcm at=$cmloval
 meas dc xcm_hi find xcm at=$cmhival
 echo "xcm_err_cmc_lo_mv = $&xcm_lo"
 echo "xcm_err_cmc_hi_mv = $&xcm_hi"
-* --- PHO closed (held state)
+
+* PHO closed
 ac dec 40 1 1g
 let t = -(v(xp)+v(xn))/(v(xpg)+v(xng))
 let tdb = db(t)
@@ -82,7 +88,8 @@ let gain_closed_db = t0
 echo "pm_closed_deg = $&pm_closed_deg"
 echo "ugf_closed_khz = $&ugf_closed_khz"
 echo "cm_dc_gain_db = $&gain_closed_db"
-* --- PHO open, PHD closed (dead band)
+
+* PHO open and PHD closed, as in the dead band
 alter @vpho[dc] = 0
 alter @vphob[dc] = $vddval
 alter @vphd[dc] = $vddval

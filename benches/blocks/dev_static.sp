@@ -1,8 +1,12 @@
-* development: ppp_analog with the held state-1 phases as DC sources, a short transient
-* (how many timepoints the analog part needs when nothing switches).
+dev_static: ppp_analog held in state 1, short transient
+* ------------------------------------------------------------------------------
+* dev_static.sp  time points the analog part needs with nothing switching
+* ------------------------------------------------------------------------------
 .include spice/ppp_core.spice
 .include spice/ppp_analog.spice
 .include build/held/state_1.spice
+
+* supplies and input
 Vvdd VDD 0 {vdd}
 Vdvdd DVDD 0 {dvdd}
 Iib IBIAS 0 -5u
@@ -11,15 +15,20 @@ Vsp sp 0 1.02
 Vsn sn 0 0.98
 Rsp sp INP 1k
 Rsn sn INN 1k
+
+* analog part on the held state-1 phases
 XA VDD 0 DVDD IBIAS INP INN FB FB REF OUT pho phd in_a fbk_a azi_a azf_a amp_a sht_a nul_a
 + in_b fbk_b azi_b azf_b amp_b sht_b nul_b in_c fbk_c azi_c azf_c amp_c sht_c nul_c ppp_analog
 Cload OUT 0 10p
+
 .control
 tran 20n 30u 0 100n
 rusage everything
 let vo = v(OUT)
 meas tran outend find vo at=29u
 echo "out_v = $&outend"
+
+* node levels
 meas tran q0 find v(OUT) at=29u
 meas tran q1 find v(FB) at=29u
 meas tran q2 find v(xa.x1) at=29u

@@ -1,17 +1,20 @@
-* gm_dc: ppp_gm alone. gm and its change with input CM, A_fc, gm_aux, nulling range,
-* supply current. Bench stand-ins (bench only): ideal 12 uA tail source, ideal 2.5 uA
-* ibn (into the block) and ibp (out of the block) sources; the outputs are held at
-* vcmx = 1.5 V by ideal sources and the currents read; cmc comes from a behavioural
-* stand-in of the CM loop (ppp_cmfb / ppp_int) that zeroes the outputs' CM current.
-* Figures: gm by .ac at 1 Hz (a linearised, exact small-signal ratio); vos_uv, the main
-* pair's input offset with the aux gates balanced (nonzero only in mismatch samples).
+gm_dc: ppp_gm alone, gm against input CM, gain and nulling range
+* ------------------------------------------------------------------------------
+* gm_dc.sp  Gm stage transconductance, gain and nulling range
+* ------------------------------------------------------------------------------
+* The outputs are held at vcmx by ideal sources and their currents read. gm is taken by
+* .ac at 1 Hz, an exact small-signal ratio. vos_uv is nonzero only in mismatch samples.
+
+* bench stand-ins for tail, bias and levels
 .param itail=12u vcmx=1.5 vcmaz=0.8
 Vdd vdd 0 {vdd}
 Vbs vbs 0 {vdd}
 Itail vbs tail {itail}
 Iibn vbs ibn 2.5u
 Iibp ibp 0 2.5u
-* CM top of the input range, VDD - 1.8 V
+
+* inputs, outputs and aux gates
+* ntop is the CM top of the input range, VDD - 1.8 V
 Vtop ntop 0 {vdd-1.8}
 Vgp gp 0 dc 1.0 ac 0.5
 Vgn gn 0 dc 1.0 ac 0.5 180
@@ -19,16 +22,22 @@ Vop op 0 dc {vcmx} ac 0
 Von on 0 dc {vcmx} ac 0
 Vazp azp 0 dc {vcmaz} ac 0
 Vazn azn 0 dc {vcmaz} ac 0
-* stand-in CM loop: excess current into the held outputs raises cmc (100 mV/nA)
+
+* CM loop stand-in, cmc rises 100 mV per nA into the outputs
 Bcm cmc 0 V = max(min({vdd-1.2} + 1e8*(i(Vop)+i(Von)), {vdd-0.5}), {vdd-2.5})
-* starting guesses for the operating point (ideal current sources make it stiff)
+
+* starting point, needed because the ideal current sources make it stiff
 .nodeset v(x1.fp)=0.2 v(x1.fn)=0.2 v(x1.gbp)=1.2 v(x1.gbn)=1.2 v(x1.pb)={vdd-1.1} v(ibp)={vdd-1.7} v(x1.vr)=0.2 v(cmc)={vdd-1.25}
+
+* stage
 X1 vdd 0 gp gn tail op on cmc azp azn ibn ibp ppp_gm
 .options reltol=1e-5 abstol=1e-14 gmin=1e-15
+
 .control
 set noaskquit
 let vd = 0
-* --- op and gm at CM = REF (1.0 V) ---
+
+* operating point and gm at REF
 op
 let idd_own = -i(Vdd)*1e6
 let idd_stage = idd_own + @Itail[dc]*1e6
@@ -50,7 +59,7 @@ echo "v_boost = $&vgb"
 echo "v_vr = $&vvr"
 echo "v_auxtail = $&vat"
 echo "v_ibp = $&vibp"
-* input offset of the main pair (aux gates balanced): the output current at equal gates
+* main pair offset, output current at equal gates
 let idiff0 = i(Vop) - i(Von)
 set idiffv = "$&idiff0"
 ac lin 1 1 1
@@ -60,7 +69,8 @@ echo "gm_ref_us = $&gm_ref_us"
 let vos_uv = -1e6*$idiffv/gm1
 echo "vos_uv = $&vos_uv"
 set gm1v = "$&gm1"
-* --- CM 0 V ---
+
+* CM 0 V
 alter @Vgp[dc] = 0
 alter @Vgn[dc] = 0
 op
@@ -76,7 +86,8 @@ let gm_cm0_us = gm0*1e6
 let dgm_cm0_pct = (gm0-$gm1v)/$gm1v*100
 echo "gm_cm0_us = $&gm_cm0_us"
 echo "dgm_cm0_pct = $&dgm_cm0_pct"
-* --- CM top = VDD - 1.8 V ---
+
+* CM top
 alter @Vgp[dc] = $vtopv
 alter @Vgn[dc] = $vtopv
 op
@@ -88,7 +99,8 @@ let gm_cmtop_us = gmt*1e6
 let dgm_cmtop_pct = (gmt-$gm1v)/$gm1v*100
 echo "gm_cmtop_us = $&gm_cmtop_us"
 echo "dgm_cmtop_pct = $&dgm_cmtop_pct"
-* --- back to REF: output resistance (outputs driven +-0.5, gates quiet) ---
+
+* output resistance and A_fc at REF
 alter @Vgp[dc] = 1.0
 alter @Vgn[dc] = 1.0
 alter @Vgp[acmag] = 0
@@ -104,7 +116,8 @@ let afc = $gm1v/gout
 let afc_db = 20*log10(afc)
 echo "ro_mohm = $&ro_mohm"
 echo "a_fc_db = $&afc_db"
-* --- gm_aux: AC on azp/azn ---
+
+* gm_aux
 alter @Vop[acmag] = 0
 alter @Von[acmag] = 0
 alter @Von[acphase] = 0
@@ -116,7 +129,8 @@ ac lin 1 1 1
 let gma = real(i(Vop)-i(Von))
 let gm_aux_us = gma*1e6
 echo "gm_aux_us = $&gm_aux_us"
-* --- nulling range: aux gates at vcmaz +-0.25 V (integrator swing) ---
+
+* nulling range, aux gates at vcmaz +/- 0.25 V
 op
 let i00 = i(Vop)-i(Von)
 set i00v = "$&i00"

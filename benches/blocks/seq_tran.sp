@@ -1,18 +1,14 @@
 seq_tran: skylark_trio's sequencer rotating, seen on the 5 V level-shifter outputs
-* The sequencer (rtl/ppp_seq.sv) runs in d_cosim inside skylark_trio (build it first:
-* make seq). For this bench only, ppp_analog is a stand-in defined below: the 23 level
-* shifters ppp_ls, one a phase, each output loaded by 50 fF (the gates of a few 5 V
-* transmission gates, ideal bench capacitors), and no other analog block; the analog pins
-* are grounded. CLK (1.6 MHz), RST_N, TEST and TS come from ideal sources (bench only)
-* through 1 kOhm with 2 ns edges; RST_N is released at 2 us; TEST stays low.
-* The run is 262 us: reset, then two whole cycles and one more step. The post script
-* python/seq_tran_post.py reads the 5 V phases (true outputs, p_h) from seq_tran.dat and
-* prints dead_band_us (longest PHO open), min_dead_band_us, min_sht_us, min_nul_us,
-* min_nul_gap_us (NUL open to the next PHO opening), steps (steps checked at mid-step),
-* seq_errors (phase levels at mid-step against the architecture's table, and SYNC),
-* overlap_errors (two gate switches of a stage, AMP with NUL, SHT with NUL, or SHT with the
-* stage's outputs on X1/X2, closed at once on the 5 V side), and run_s (ngspice's time).
+* ------------------------------------------------------------------------------
+* seq_tran.sp  sequencer rotating, seen on the 5 V phases
+* ------------------------------------------------------------------------------
+* The sequencer runs in d_cosim inside skylark_trio, so `make seq` must come first. The
+* run is 262 us long (reset, two whole cycles and one more step), and
+* python/seq_tran_post.py reads the 5 V phases from seq_tran.dat.
 
+* ppp_analog stand-in, bench only
+* The 23 level shifters, each output on 50 fF of ideal bench capacitance for the gates
+* of a few 5 V transmission gates, and no other analog block.
 .subckt ppp_analog VDD VSS DVDD IBIAS INP INN FB FBS REF OUT
 + pho phd in_a fbk_a azi_a azf_a amp_a sht_a nul_a in_b fbk_b azi_b
 + azf_b amp_b sht_b nul_b in_c fbk_c azi_c azf_c amp_c sht_c nul_c
@@ -39,6 +35,7 @@ XLS_AZF_C DVDD VDD VSS azf_c azf_c_h azf_c_hb ppp_ls
 XLS_AMP_C DVDD VDD VSS amp_c amp_c_h amp_c_hb ppp_ls
 XLS_SHT_C DVDD VDD VSS sht_c sht_c_h sht_c_hb ppp_ls
 XLS_NUL_C DVDD VDD VSS nul_c nul_c_h nul_c_hb ppp_ls
+
 CL_PHO_H pho_h VSS 50f
 CL_PHO_HB pho_hb VSS 50f
 CL_PHD_H phd_h VSS 50f
@@ -89,6 +86,9 @@ CL_NUL_C_HB nul_c_hb VSS 50f
 
 .include ../../spice/skylark_trio.spice
 
+* supplies and logic inputs
+* Ideal sources through 1 kOhm with 2 ns edges. RST_N is released at 2 us, TEST stays
+* low and the analog pins are grounded.
 Vvdd vdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 Vclk clk_s 0 pulse(0 {dvdd} 0.3125u 2n 2n 310.5n 625n)
@@ -100,8 +100,11 @@ Rtest test_s test 1k
 Rts2 test_s ts2 1k
 Rts1 test_s ts1 1k
 Rts0 test_s ts0 1k
-* SYNC drives an ADC's input (about 20 fF).
+
+* SYNC load, an ADC's input
 Csync sync 0 20f
+
+* device under test
 Xdut vdd 0 dvdd 0 0 0 0 0 0 clk rst_n test ts2 ts1 ts0 sync skylark_trio
 
 .save v(vdd) v(sync) v(xdut.xlb.xana.pho_h) v(xdut.xlb.xana.phd_h) v(xdut.xlb.xana.in_a_h) v(xdut.xlb.xana.fbk_a_h)

@@ -1,0 +1,4 @@
+# ------------------------------------------------------------------------------
+# tie_padding.tcl  one free site each side of conb_1
+# ------------------------------------------------------------------------------
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1

@@ -35,12 +35,14 @@ file; levels `ppp_core` (the block to be drawn), `ppp_analog`, `skylark_trio`.
 
 ## Results
 
-The figures below come from `signoff run signoff/skylark_trio.toml` and `signoff run
-signoff/ppp_core.toml` in the work tree on 2026-12-22 (commit 54a3883 with the
-configuration as committed after it), on the extracted core, over the three locked corners,
-both input common modes and three mismatch samples where the row asks for them. signoff
-labels them "on the schematic" because the configuration is of kind models; the core in
-them is the extracted one. No clean-clone `.ci/run` was timed in this issue.
+The analog figures below come from the clean-clone CI run of commit d6bad3b on 2026-12-22
+(`.ci/run`: `signoff run` on signoff/ppp_core.toml and signoff/skylark_trio.toml), on the
+extracted core, over the three locked corners, both input common modes and three mismatch
+samples where the row asks for them. signoff labels them "schematic" because the
+configuration is of kind models; the core in them is the extracted one. The model and
+logic rows come from work-tree runs of the same day (model bench build/mdl/sim3, seq_bench
+and seq_reset build/sim, flow build/h2/sim). The datasheet (doc/datasheet.md) gives the
+same figures with the curves.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
@@ -48,25 +50,27 @@ them is the extracted one. No clean-clone `.ci/run` was timed in this issue.
 | gain: FB over input, less one | +/-0.1% | +0.123% (-0.055 to +0.123) | ff_hot cmtop 0, sample 3 | **not met**: pending after three attempts |
 | function_tt, gain at typical | 9.9 to 10.1 V/V | 9.9899 to 9.9999 | tt, both CMs | met |
 | function, every corner | 9.9 to 10.1 V/V | 9.9898 to 10.013 | ff_hot cmtop 0 | met |
-| phase margin, each held state | >= 50 deg | 83.3 deg (83.3 to 84.8) | ss_cold state 2 | met |
-| closed-loop bandwidth, each held state | >= 40 kHz | 76.5 kHz (76.5 to 83.6) | ff_hot state 4 | met |
+| phase margin, each held state | >= 50 deg | 83.3 deg (83.3 to 84.8) | ss_cold | met |
+| closed-loop bandwidth, each held state | >= 40 kHz | 76.5 kHz (76.5 to 83.6) | ff_hot | met |
 | settling to 0.01%, each held state | <= 100 us | 22.1 us (18.0 to 22.1) | | met |
-| internal loops' phase margin | >= 45 deg | 63.0 deg at tt (one `loops` run after the fix below) | tt, ppp_out's own loop | met at tt; the other corners are CI's |
+| internal loops' phase margin | >= 45 deg | 62.0 deg (62.0 to 141.7) | ppp_out's own loop | met |
 | start-up to 1% | <= 500 us | 37.4 us (24.9 to 37.4) | | met |
 | supply current | <= 600 uA | 207.7 uA | tt | met |
 | noise (stretch) | <= 40 nV/rtHz | 57.2 nV/rtHz (36.2 to 57.2) | ff_hot | missed, stretch: gates nothing |
 | level shifter at the F8 crossings | delay <= 150 ns, skew <= 312 ns | 2.97 ns, 2.28 ns | ss_cold at VDD 3.0 V | met |
-| core_gain (ppp_core.toml) | +/-0.1% | +0.144% (+0.142 to +0.144 at ff_hot) | ff_hot, sample 2 | **not met**: pending |
+| core_gain (ppp_core.toml) | +/-0.1% | +0.144% (-0.003 to +0.144) | ff_hot, sample 2 | **not met**: pending |
 | coupling of a 5 V control to an auto-zero pair (ppp_core.toml) | <= 0.1 fF | 0.045 fF | sht_*_hb on op/on | met |
-| model, sequencer bench, reset test, flow | see the lock | not built | | pending (issue 7) |
+| model_agreement: model less transistors, averaged gain error | +/-0.02 pp | +0.0144 pp (+0.0060 to +0.0144) | tt, sample 2 | met |
+| model_dem_residual (the project's own): Delta^2/2 of the stage mismatches | <= 0.005% | 0.0017% | tt, sample 1 | met |
+| logic_bench, logic_bench_checks | 0 failures, >= 500 checks | 0 failures, 71,145 checks | Verilator | met |
+| logic_reset | 0 unknown outputs | 0 | Icarus | met |
+| logic_route, logic_setup, logic_hold | 0, >= 0 ns, >= 0 ns | 0, 127.7 ns, 0.13 ns | stock OpenROAD flow, slow and fast, 5% derate | met |
 
-The `loops` bench did not run in that sign-off run: its single-stage assemblies instantiate
-ppp_gm and ppp_sw, which the configuration no longer supplied once ppp_core was listed
-extracted. Both are listed again as schematic leaves for those assemblies; the fix was
-checked with one `loops` run at tt before the stop (every loop met, lowest 63.0 deg,
-build/sim/lead_loops_fix), and the whole sign-off run with it is
-CI's. The planted output-stage fault is caught through `loops`, so it failed in the same
-run for the same reason.
+Four planted faults stand as [[fault]] entries: a layout slip caught by LVS
+(layout_xnstn_net), an output-stage Miller capacitor a decade small caught by `loops`
+(out_cm2_width), a sequencer phase one half tick early caught by seq_bench
+(seq_nul_early), and one tail-mirror finger short in ppp_bias caught by the model's DEM
+residual (bias_tail_b_fingers).
 
 The gain row misses at ff_hot with the input CM at 0 V. The input devices' gm falls with
 their Vds there and the bias tail rises, which DEM does not cancel. The third attempt (a
@@ -82,7 +86,9 @@ about 100 ns); that current drops across the 9 Ru leg, so FB reads a few uV to 1
 With mismatch the six states' gains differ, and OUT steps from state to state: by up to
 +/-7 mV (1.75% of 400 mV) at ff_hot, CM 0, sample 3, settling with a time constant of
 about 2 us after each boundary. That figure was read from the waveforms of the first
-cut's clean-clone CI run (schematic) and was not measured again on the extracted core.
+cut's clean-clone CI run (schematic). On the extracted core the model bench gives a step
+of up to 3.1 mV at +40 mV at tt (sample 1, build/mdl/sim3), and doc/sweeps.md gives the
+model's figure at every corner.
 The DEM cycle's average cancels the steps; an ADC that samples in step with SYNC over
 whole cycles sees the average.
 
@@ -124,13 +130,22 @@ signoff):
     make test     # the tests
 
 Other verbs: `make signoff` (the whole sign-off, as CI runs it), `make build` (the cosim
-library and the held-state phase vectors), `make blocks` (block benches while designing).
+library, the held-state phase vectors and the drawn core), `make blocks` (block benches
+while designing), `make seq_bench`, `make seq_reset` and `make flow` (the sequencer's
+bench, reset test and OpenROAD flow), `make sweeps` (the model's sweeps over input CM and
+temperature, about an hour of CPU), `make testmode` (the test-mode procedure on
+transistors) and `make datasheet-plots CI_RUN=...` (the datasheet's curves from a finished
+sign-off run).
 The project's path must have no capital letters: ngspice lowers the case of d_cosim's
 library path.
 
 ## Documents
 
 - [doc/blocks.md](doc/blocks.md): blocks, ports, senses, levels.
-- [doc/review.md](doc/review.md): each design-review finding and what shows its fix.
+- [doc/datasheet.md](doc/datasheet.md): the datasheet.
+- [doc/design_review.rst](doc/design_review.rst): each design-review finding and what shows its fix.
+- [doc/sweeps.md](doc/sweeps.md): gain error against input CM and temperature, and the ripple, from the model.
+- [doc/testmode.md](doc/testmode.md): the test-mode procedure on transistors.
+- [doc/crossings.md](doc/crossings.md): each block at the crossings of the specification's ranges.
 - [doc/failures.md](doc/failures.md): design failures met, with cause and fix.
 - [doc/timing.md](doc/timing.md): each bench's time against the budgets.

@@ -6,11 +6,11 @@ of their range and the supply at the other, with the resistors and capacitors le
 against the transistors. Each block's shortest bench that shows it working was run once at
 both crossings, and the whole chip's `loops` and `held` benches with them. These runs are
 not part of CI. Every figure below is from the schematic (the leaves' hand-written
-netlists with junction areas and estimated wire loads). Nothing here is extracted.
+netlists with junction areas and estimated wire loads), and none is extracted.
 
 ## 1. Crossings
 
-The two crossings are set as follows, in the block configurations
+The two crossings are set as the next table gives, in the block configurations
 (benches/blocks/{bias,core,out,seq}.toml) and in benches/crossings.toml for the whole chip.
 
 | corner | process | temperature | VDD | DVDD | resistors, capacitors |
@@ -20,10 +20,10 @@ The two crossings are set as follows, in the block configurations
 
 ## 2. Netlists
 
-All runs were made on 2026-12-22 in /work/main while other designers worked in the same
-tree. The blocks other than ppp_gm and ppp_bias are those of commits 21b0112 and dd17fc5
-(identical for them). ppp_gm and ppp_bias were being redesigned during the session, so
-their benches ran twice, on two versions that the next table names.
+All runs were made on 2026-12-22 in /work/main while the same tree was being changed.
+The blocks other than ppp_gm and ppp_bias are those of commits 21b0112 and dd17fc5, which
+are identical for them. ppp_gm and ppp_bias were being redesigned at the time, so their
+benches ran twice, on the two versions that the next table names.
 
 | version | ppp_gm | ppp_bias | bench decks |
 |---|---|---|---|
@@ -39,8 +39,9 @@ figures do not cover it.
 
 ## 3. Blocks
 
-The next table gives each block's figures at the two crossings, with the budget of the
-architecture document (Blocks) that each one is judged against. All are on the schematic.
+The next table gives each block's figures at the two crossings, with the budget that
+each one is judged against ("skylark-trio: architecture and budgets", section Blocks).
+All are on the schematic.
 
 | block | bench | crossing | figures (schematic) | result | run |
 |---|---|---|---|---|---|
@@ -58,7 +59,7 @@ architecture document (Blocks) that each one is judged against. All are on the s
 | ppp_sw, ppp_int (auto-zero loop) | az_ac | x_ss_cold | UGF 224.9 kHz, PM 83.2 deg, A_int 64.7 dB (work tree) and 225.2 kHz, 83.3 deg, 64.7 dB (committed) | **missed**: A_int >= 70 dB. Met: UGF >= 80 kHz, PM >= 50 deg | `signoff sim benches/blocks/core.toml az_ac --corner x_ss_cold -j 1 --out build/sim/cross_az_ac_xss`, 05:39, and `signoff sim build/sim/time_frozen/core_head.toml az_ac --corner x_ss_cold -j 1 --out build/sim/cross_az_ac_head_xss`, 05:44 |
 | ppp_sw, ppp_int (auto-zero loop) | az_ac | x_ff_hot | UGF 112.7 kHz, PM 82.5 deg, A_int 74.1 dB (work tree) and 112.9 kHz, 82.6 deg, 74.1 dB (committed) | met: A_int >= 70 dB, PM >= 50 deg | `signoff sim benches/blocks/core.toml az_ac --corner x_ff_hot -j 1 --out build/sim/cross_az_ac_xff`, 05:40, and `signoff sim build/sim/time_frozen/core_head.toml az_ac --corner x_ff_hot -j 1 --out build/sim/cross_az_ac_head_xff`, 05:44 |
 | ppp_gm | gm_dc | x_ss_cold | committed: gm 157.5 uS, gm change +0.165% at the CM top (3.7 V) and -0.008% at CM 0, A_fc 88.3 dB, gm_aux 7.66 uS, aux tail 3.44 uA, nulling range 20.9 mV, stage 29.6 uA | **missed**: gm change <= 0.03% (CM top). Met: A_fc, gm_aux, aux tail, range, current | `signoff sim build/sim/time_frozen/core_head.toml gm_dc --corner x_ss_cold -j 1 --out build/sim/cross_gm_dc_head2_xss`, 05:46 |
-| ppp_gm | gm_dc | x_ss_cold | work tree: no figures. The operating point failed (gmin and source stepping) and the transient operating point had not finished after 17 minutes, when the run was stopped. The designer's own run of this case (build/sim/gain_gm1_x_ss_cold, 05:31) stopped the same way | **failed**: not measured | `signoff sim benches/blocks/core.toml gm_dc --corner x_ss_cold -j 1 --out build/sim/cross_gm_dc2_xss`, 05:46 (deck of 05:44:16), and before it `--out build/sim/cross_gm_dc_xss`, 05:39 (deck as at 05:39), stopped after 7 minutes |
+| ppp_gm | gm_dc | x_ss_cold | work tree: no figures. The operating point failed (gmin and source stepping) and the transient operating point had not finished after 17 minutes, when the run was stopped. An earlier run of this case (build/sim/gain_gm1_x_ss_cold, 05:31) stopped the same way | **failed**: not measured | `signoff sim benches/blocks/core.toml gm_dc --corner x_ss_cold -j 1 --out build/sim/cross_gm_dc2_xss`, 05:46 (deck of 05:44:16), and before it `--out build/sim/cross_gm_dc_xss`, 05:39 (deck as at 05:39), stopped after 7 minutes |
 | ppp_gm | gm_dc | x_ff_hot | committed: gm 94.4 uS, gm change -0.105% at CM 0 and +0.004% at the CM top (1.2 V), A_fc 90.6 dB, gm_aux 4.82 uS, nulling range 24.2 mV, stage 29.5 uA | **missed**: gm change <= 0.03% (CM 0). Met: the rest | `signoff sim build/sim/time_frozen/core_head.toml gm_dc --corner x_ff_hot -j 1 --out build/sim/cross_gm_dc_head2_xff`, 05:46 |
 | ppp_gm | gm_dc | x_ff_hot | work tree: gm 94.1 uS, gm change -0.0003% at CM 0 and +0.0004% at the CM top, A_fc 90.8 dB, gm_aux 4.81 uS, nulling range 24.2 mV, stage 32.1 uA | met: gm change <= 0.03%, A_fc >= 86 dB, range >= 15 mV, stage <= 37 uA | `signoff sim benches/blocks/core.toml gm_dc --corner x_ff_hot -j 1 --out build/sim/cross_gm_dc_xff`, 05:43 |
 | ppp_bias | bias | x_ss_cold | committed: tail 12.13 uA at 1.0 V, -0.27% from 1.0 V to VDD - 0.8 V, ibn 2.52 uA, ibp 2.53 uA, vcmx 1.232 V, vcmaz 0.663 V | **missed**: tail change < 0.01% | `signoff sim build/sim/time_frozen/bias_head.toml bias --corner x_ss_cold -j 1 --out build/sim/cross_bias_dc_head2_xss`, 05:46 |
@@ -71,8 +72,8 @@ architecture document (Blocks) that each one is judged against. All are on the s
 ## 4. Whole chip
 
 The whole chip ran `loops` and `held` in state 1 at both crossings, with `--samples 0`,
-from benches/crossings.toml. The held deck was the one of 21b0112, before the time cuts of
-doc/timing.md.
+from benches/crossings.toml, with the figures of the next table. The held deck was the one
+of 21b0112, before the time cuts ("Bench times", section 3).
 
 | bench | crossing | figures (schematic) | result | run |
 |---|---|---|---|---|
@@ -84,36 +85,37 @@ doc/timing.md.
 ## 5. Misses
 
 Three budgets are missed at a crossing, and one bench could not run. None of them is a
-locked row, and the owners of the blocks decide the fixes. What follows are proposals.
+locked row, and the fixes named below are proposals.
 
 - A_int at x_ss_cold. The integrator's DC gain falls with the supply, not with the
-  crossing. It is 79.8 dB at ss_cold (3.0 V), 74.1 at x_ff_hot (3.0 V), 72.1 at tt (5.0 V), 64.7
-  at x_ss_cold (5.5 V) and 61.5 at the locked ff_hot (5.5 V), all on the committed cells
-  (build/sim/cross_az_ac_head_tt, _ss_cold, _ff_hot, 05:47). The budget is thus missed at
-  the locked ff_hot as well. The trend points at the output
-  resistance of ppp_int's devices at the higher drain voltage, which was not checked
-  device by device. A cascode, or a limit on their drain voltage as in the bias bank,
-  would be the fix to try. The auto-zero residual that the lower A_int leaves is not
-  measured here, since az_tran reads no current even at tt (section 6).
+  crossing. It is 79.8 dB at ss_cold (3.0 V), 74.1 at x_ff_hot (3.0 V), 72.1 at tt
+  (5.0 V), 64.7 at x_ss_cold (5.5 V) and 61.5 at the locked ff_hot (5.5 V), all on the
+  committed cells (build/sim/cross_az_ac_head_tt, _ss_cold, _ff_hot, 05:47). The budget
+  is thus missed at the locked ff_hot as well. The trend points at the output resistance
+  of ppp_int's devices at the higher drain voltage, which was not checked device by
+  device. A cascode, or a limit on their drain voltage as in the bias bank, would be the
+  fix to try. The auto-zero residual that the lower A_int leaves is not measured here,
+  because az_tran reads no current even at tt (section 6).
 - The gm change with CM in the committed ppp_gm is +0.165% at the CM top at x_ss_cold,
   where the tail sits at 4.77 V, and -0.105% at CM 0 at x_ff_hot. These are the gain row's
-  known causes (signoff/pending). The work-tree version meets the budget at x_ff_hot
-  (-0.0003% and +0.0004%). At x_ss_cold its gm_dc run found no operating point, so the
-  redesign is not yet shown at that crossing.
+  known causes, listed in signoff/pending. The work-tree version meets the budget at
+  x_ff_hot (-0.0003% and +0.0004%). At x_ss_cold its gm_dc run found no operating point,
+  so the redesign is not yet shown at that crossing.
 - The tail current over the tail's span in ppp_bias. The committed bank moves by 0.27%
   (x_ss_cold) and 0.039% (x_ff_hot) from 1.0 V to VDD - 0.8 V. The work-tree bank meets the
   budget at x_ff_hot, and at x_ss_cold it moves by 0.039% at the CM top.
 
 The main loop's UGF in held at x_ff_hot, 56.1 kHz, lies below the 60 kHz at 125 C that
-ppp_out's budget asks for. ppp_out meets it on its own bench (89.7 kHz) against stand-in stages
-of 150 uS, while the real stages give 94 uS at 125 C (gm_dc), so the shortfall comes from
-the stages' gm at 125 C. The bandwidth row holds with 61.4 kHz. A tail current that rises
-with temperature, or a smaller Miller capacitor in ppp_out, would restore the margin.
+ppp_out's budget asks for. ppp_out meets it on its own bench (89.7 kHz) against stand-in
+stages of 150 uS, while the real stages give 94 uS at 125 C (gm_dc), so the shortfall
+comes from the stages' gm at 125 C. The bandwidth row holds with 61.4 kHz. A tail current
+that rises with temperature, or a smaller Miller capacitor in ppp_out, would restore the
+margin.
 
 ## 6. Not covered
 
-- az_tran, the auto-zero residual bench, reads no load current at any corner (about 1e-19 A,
-  so gm reads 1e-9 uS) on the committed and on the work-tree netlists, at tt as well
-  (build/sim/time_az_tran_head_tt). Its residuals are therefore not figures, and ppp_sw's
-  charge matching is not shown at the crossings.
+- az_tran, the auto-zero residual bench, reads no load current at any corner (about
+  1e-19 A, so gm reads 1e-9 uS) on the committed and on the work-tree netlists, at tt as
+  well (build/sim/time_az_tran_head_tt). Its residuals are therefore not figures, and
+  ppp_sw's charge matching is not shown at the crossings.
 - Nothing was run on the extracted core.

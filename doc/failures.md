@@ -171,3 +171,28 @@ iterations in a failing operating point. Fix: `set xtrtol=7` in every transient 
 held from `uic` with a 250 ns maximum step, dem with chgtol 1e-13. dem went from 77,169 to
 45,392 iterations and held from 59,943 to 28,588, with every figure moving by under 0.5%
 of its margin (reltol study in doc/timing.md).
+
+## model: the first model missed the transistors' gain error by 0.04 pp
+Seen in the model bench's first runs (tt, two mismatch samples, build/mdl/sim2 and sim3):
+the model built from the held states' DC gains gave +0.033% where the bench's rotating
+transistor run gave -0.007 to -0.012%, against an agreement limit of 0.02 pp. Cause, read
+from the rotating run's FB waveform step by step (CI run of d6bad3b, tt, CM 0, sample 1):
+the settled part of every step matches the held state's DC gain to 0.0001, but the steps
+that begin with a new feedback stage (2, 4 and 6) lose 0.06% of their FB average each.
+That stage comes from auto-zero at REF, and at h2 its sense gate (1.6 pF with its switch,
+from .ac) moves from REF to FB and takes its charge from the divider tap while PHO is
+open, so from OUT's capacitance (34 pF with the output stage). FB is low by beta cg/cout
+of itself until the loop restores it after PHO closes. Fix: the model adds that boundary
+term from the block runs (sense-gate capacitance, OUT's capacitance, the loop's
+crossover, the hold time from the sequence). With it the model gives -0.001 and +0.002%
+against -0.007 and -0.012%: 0.006 and 0.014 pp.
+
+## model bench: the block runs fell back to transient operating points
+Seen in the first stage-transconductance deck (build/mdl): every operating point failed
+gmin and source stepping and fell back to a transient operating point, and the deck took
+several minutes. Cause: the stages that were not measured were left
+nulling (NUL) while their integrators' outputs were held by sources, so their residual
+output current had only 1 GOhm to flow into and drove their outputs to the rails. Fix:
+those stages short their outputs (SHT) in the held-input decks, as the sequencer does
+before NUL. The operating points then converge by gmin stepping, and each stage's
+residual output current reads below 10 pA.

@@ -1,0 +1,227 @@
+# skylark-trio: gain-10 auto-zeroed instrumentation amplifier
+
+## 1. Description
+
+skylark-trio is a current-feedback instrumentation amplifier with a fixed gain of 10 for
+SKY130, built on the 5 V devices (g5v0d10v5). It is delivered as a hard block for the
+front end of an industrial sensor interface: resistive bridges and thermocouples, whose
+millivolt signals sit anywhere from ground to 1.8 V below the supply. Its input offset is
+held without trim by ping-pong-pang auto-zeroing. Three identical transconductors (Gm
+stages) rotate through input, feedback and auto-zero in a six-step sequence of 20 us a
+step. Each stage is auto-zeroed at the common mode where it works next, so the residual
+that a stage carries into its working role is that of its own operating point. The
+120 us cycle also applies dynamic element matching (DEM) between the input and feedback
+roles, which turns the stages' transconductance mismatch into a second-order gain error.
+The technique follows S. Sakunia, "Ping-Pong-Pang Instrumentation Amplifier", MSc thesis,
+Delft University of Technology, 2010 (chapter 3).
+
+A production test mode holds any of the six states from tester pins, so that final test
+can read six static gains and solve them for the three pairwise stage mismatches that set
+the state-to-state ripple (section 8).
+
+## 2. Block diagram
+
+```
+ INP INN --+   ppp_sw (x3)    ppp_gm A -+                          PHO
+ FB  REF --+-- gate side ---- ppp_gm B -+-- out side -- X1/X2 ------/ ---- ppp_out --+-- OUT (10 pF)
+           | IN FBK AZI AZF   ppp_gm C -+  AMP SHT NUL   |  PHD (X1-X2 short)   Miller |
+           |                     ^ az+/az-       |       +- ppp_cmfb -> cmc    node   ppp_div
+           |                     +-- ppp_int A/B/C (AZ loop, AZ-state CM) -+          OUT-9Ru-FB-1Ru-REF
+ CLK RST_N TEST TS[2:0] -- ppp_seq (SystemVerilog) -- 1.8 V buffers -- ppp_ls (x23) -- 5 V switches
+ IBIAS -- ppp_bias -- every block                SYNC <-- ppp_seq (high in step 1)
+```
+
+The input stage converts INP-INN into a current at the summing nodes X1/X2, the feedback
+stage converts FB-REF into the opposite current, and the output stage ppp_out drives OUT
+until the two cancel. The divider ppp_div returns a tenth of OUT-REF to FB, so
+OUT = REF + 10 (INP - INN). The three stages and their switches form the drawn core
+ppp_core (section 9).
+
+## 3. Pins
+
+The block's pins are listed in the table below.
+
+| pin | direction | range | function |
+|---|---|---|---|
+| VDD | supply | 3.0 to 5.5 V | analog supply |
+| VSS | supply | 0 V | analog and logic ground, one substrate net |
+| DVDD | supply | 1.62 to 1.98 V | sequencer and level-shifter low side |
+| IBIAS | input | 5 uA into the pin | bias reference, mirrored to every block |
+| INP, INN | input | CM 0 to VDD - 1.8 V, +/-50 mV differential | signal input, no DC load |
+| REF | input | 0.7 V to VDD - 2.0 V | output reference and foot of the divider |
+| OUT | output | REF +/-0.5 V | REF + 10 (INP - INN), drives 10 pF |
+| FB | output | REF +/-50 mV | divider tap, high impedance, for observation |
+| CLK | input | DVDD logic, 1.6 MHz | master clock, must run |
+| RST_N | input | DVDD logic | asynchronous reset, active low |
+| TEST, TS[2:0] | input | DVDD logic | TEST = 1 holds state TS (1 to 6; 0 and 7 hold state 1) |
+| SYNC | output | DVDD logic | high during step 1 |
+
+## 4. Operating conditions
+
+The block is specified over the conditions below. The three sign-off corners are typical
+(tt, 5.0 V, 27 C), slow and cold (ss, 3.0 V, -40 C, passives high) and fast and hot (ff,
+5.5 V, 125 C); the opposite supply at each process and temperature corner was run once
+as a crossing (doc/crossings.md).
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 3.0 | 5.0 | 5.5 | V |
+| DVDD | 1.62 | 1.8 | 1.98 | V |
+| junction temperature | -40 | 27 | 125 | C |
+| IBIAS | | 5 | | uA |
+| CLK frequency | | 1.6 | | MHz |
+| source impedance per input (benches) | | 1 | | kOhm |
+| load on OUT | | 10 | | pF |
+
+## 5. Electrical characteristics
+
+Every figure below is the worst over the three corners, both input common modes (0 V and
+VDD - 1.8 V) and three fixed-seed mismatch samples where the row asks for them. The rows
+of the whole amplifier come from the clean-clone CI run of commit d6bad3b on 2026-12-22
+(`signoff run signoff/skylark_trio.toml`), in which the core is the extracted layout
+(capacitance only) and every other block is a schematic with junction areas and estimated
+wire loads. signoff labels these figures "schematic" because its configuration is of kind
+models. The core_gain row comes from `signoff run signoff/ppp_core.toml` in the same run.
+The model and logic rows come from runs in the work tree on 2026-12-22 (build/mdl/sim3 for
+the model, build/sim/seq_bench and build/sim/seq_reset for the sequencer, build/h2/sim for
+the flow).
+
+| parameter | condition | limit | worst figure | range | status |
+|---|---|---|---|---|---|
+| input offset, DEM-cycle average | every corner, both CMs | +/-50 uV | +22.3 uV | -2.3 to +22.3 uV | met |
+| gain error, FB over input less one | every corner, both CMs | +/-0.1% | +0.123% | -0.055 to +0.123% | not met (ff_hot, CM 0) |
+| gain, OUT over input | tt | 9.9 to 10.1 V/V | 9.9899 | 9.9899 to 9.9999 | met |
+| gain, OUT over input | every corner | 9.9 to 10.1 V/V | 10.013 | 9.9898 to 10.013 | met |
+| phase margin | each held state | >= 50 deg | 83.3 deg | 83.3 to 84.8 deg | met |
+| closed-loop bandwidth | each held state | >= 40 kHz | 76.5 kHz | 76.5 to 83.6 kHz | met |
+| settling to 0.01% after entering a held state | each held state | <= 100 us | 22.1 us | 18.0 to 22.1 us | met |
+| internal loops' phase margin | every loop | >= 45 deg | 62.0 deg | 62.0 to 141.7 deg | met |
+| start-up to 1% | supplies from 0 | <= 500 us | 37.4 us | 24.9 to 37.4 us | met |
+| supply current | 5.0 V, 27 C, tt | <= 600 uA | 207.7 uA | | met |
+| white input noise (stretch) | held signal path, .noise | <= 40 nV/rtHz | 57.2 nV/rtHz | 36.2 to 57.2 | missed, gates nothing |
+| core transconductance against CM (core_gain) | extracted core alone | +/-0.1% | +0.144% | -0.003 to +0.144% | not met (ff_hot) |
+| model against transistors (model_agreement) | tt, two samples | +/-0.02 pp | +0.0144 pp | +0.0060 to +0.0144 pp | met |
+| sequencer bench (logic_bench) | Verilator | 0 failures, >= 500 checks | 0 failures | 71,145 checks | met |
+| reset test (logic_reset) | Icarus | 0 unknown outputs | 0 | | met |
+| routing (logic_route) | stock OpenROAD flow, sky130hd | 0 violations | 0 | | met |
+| setup and hold slack (logic_setup, logic_hold) | slow and fast, 5% derate | >= 0 ns | 127.7 ns, 0.13 ns | | met |
+
+The noise figure is an estimate. ngspice has no periodic noise analysis, so the bench runs
+.noise on the held signal path with the holding integrators' outputs as DC sources, which
+leaves out the auto-zero noise folding.
+
+The gain error misses the limit at the fast and hot corner with the input common mode at
+0 V. There the input devices' transconductance falls with their drain-source voltage, and
+the bias tail's current rises, by a term that DEM does not cancel (core_gain shows the same
+term on the core alone). Three design attempts are recorded in signoff/pending and
+doc/failures.md. At every other corner and at the top of the CM range the gain error is
+within -0.055 to -0.009%.
+
+## 6. Typical characteristics
+
+Figure 1 gives the offset and gain error of every corner, common mode and mismatch sample
+(whole amplifier, extracted core, CI run of d6bad3b). Figures 2 and 3 give the gain error
+against the input CM and against temperature from the model (`make sweeps`, doc/sweeps.md),
+without mismatch. Figures 4 and 5 show held state 1 at tt: the settling after entering
+it with a -40 to +40 mV step, and its loop gain from a series injection at the FB tap
+(CI run of d6bad3b, drawn by python/plot_datasheet.py).
+
+![Figure 1: offset and gain error over corners and samples](offset_corners.png)
+
+![Figure 2: gain error against input CM, from the model](gain_cm.png)
+
+![Figure 3: gain error against temperature, from the model](gain_temp.png)
+
+![Figure 4: held state 1 step response](held_step.png)
+
+![Figure 5: loop gain of held state 1](loop_gain.png)
+
+## 7. Input current and source impedance
+
+The stages draw no DC current from INP and INN, but the switched gate charge of the
+rotation gives each input an average current. The table gives the average currents over
+a DEM cycle at +40 mV from the dem bench (CI run of d6bad3b, three samples each, the
+spread between samples below 0.2 nA). A positive current flows into the pin.
+
+| corner | input CM | INP (nA) | INN (nA) | offset per kOhm of balanced source (uV) | offset per kOhm of source imbalance (uV) |
+|---|---|---|---|---|---|
+| tt | 0 V | -9.3 | -13.3 | 4.0 | 11.3 |
+| tt | 3.2 V | +24.5 | +22.4 | 2.1 | 23.5 |
+| ss_cold | 0 V | -9.0 | -12.7 | 3.7 | 10.9 |
+| ss_cold | 1.2 V | +3.4 | +0.4 | 3.0 | 1.9 |
+| ff_hot | 0 V | -10.6 | -20.3 | 9.7 | 15.5 |
+| ff_hot | 3.7 V | +30.8 | +29.0 | 1.8 | 29.9 |
+
+A balanced source of R on each input adds R (I_INP - I_INN) to the offset. An imbalance
+of dR between the two source resistances adds dR times the mean current. The offset
+figures of section 5 already hold the benches' 1 kOhm on each input.
+
+## 8. Operation
+
+### 8.1 Sequence
+
+After reset the block is in step 1 and rotates through the six steps below, one step per
+32 CLK periods. SYNC is high during step 1, so that an ADC can sample in step with the
+DEM cycle.
+
+| step | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|
+| input stage | A | A | B | B | C | C |
+| feedback stage | B | C | C | A | A | B |
+| auto-zero | C at REF | B at input CM | A at REF | C at input CM | B at REF | A at input CM |
+
+Every boundary is break-before-make, one switch event per half tick (312.5 ns), with the
+output stage disconnected from the summing nodes for 1.5625 us while OUT holds on its
+Miller node. CLK must run: a stopped clock freezes the configuration, and the holding
+auto-zero nodes drift by leakage (about 5 uV/ms at 125 C).
+
+### 8.2 Ripple
+
+With mismatch the six states' gains differ, so OUT steps from state to state and settles
+with a time constant of about 2 us after each boundary. The cycle's average cancels the
+steps to second order. The model bench gives a step of up to 3.1 mV at +40 mV (tt, sample
+1, build/mdl/sim3), and doc/sweeps.md gives it at every corner. The first cut's CI run
+(schematic core) showed up to +/-7 mV at ff_hot, CM 0, sample 3. A converter that
+averages over whole cycles in step with SYNC sees the cycle average.
+
+### 8.3 Test mode
+
+TEST and TS are synchronised to CLK. A request is taken on the fourth rising CLK edge
+after it reaches the pins, and entering or changing a held state runs the same boundary
+sequence as the rotation. In a held state the auto-zero stage stays nulling, and the two
+working stages hold their auto-zero on the integrators. When TEST falls the rotation goes
+on from the held step.
+
+At final test each state is entered from the running sequence, 100 us is allowed for
+settling, and OUT is read at +40 and -40 mV within 1 ms of the entry, before the held
+auto-zero nodes drift. The six gains go to python/ppp_solver.py, which returns the three
+pairwise transconductance mismatches (A-B, B-C, C-A) by least squares, with the residual
+that says whether the six readings are consistent. doc/testmode.md gives the procedure on
+transistors at tt with one mismatch sample.
+
+## 9. Layout
+
+The drawn core (ppp_core) measures 381 x 375 um. It holds three stage columns, each input
+pair a 2 x 2 common centroid with end dummies in one n-well tied to its tail, the
+auto-zero pairs between VSS tracks and the 5 V controls in channels of their own. It is
+DRC clean and matches its schematic in LVS, and its extracted netlist has 10.6 pF of
+wiring capacitance. A 5 V control couples at most 0.045 fF more to one line of an
+auto-zero pair than to the other (signoff run of ppp_core.toml in the CI run of d6bad3b).
+The picture is drawn from the built GDS by python/plot_layout.py.
+
+![Figure 6: ppp_core layout](ppp_core_layout.png)
+
+The other blocks are not drawn. Their schematics carry junction areas and estimated wire
+loads.
+
+## 10. Not met
+
+The items below are open, each with its figure and reason in signoff/pending.
+
+| item | figure | limit |
+|---|---|---|
+| gain error at ff_hot, CM 0 | +0.123% | +/-0.1% |
+| core_gain at ff_hot | +0.144% | +/-0.1% |
+| white input noise (stretch) | 57.2 nV/rtHz at ff_hot | 40 nV/rtHz |
+| architecture budgets: gm, gm against CM, input current at ff_hot, integrator current and gain, output-loop crossover at 125 C and 3.0 V | see signoff/pending | architecture document |
+| held-state drift run at ff_hot | not run | |
