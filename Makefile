@@ -25,6 +25,7 @@ include mk/layout.mk
 include mk/seq_bench.mk
 include mk/flow.mk
 include mk/sweeps.mk
+include mk/testmode.mk
 
 build: setup seq held layout
 

@@ -137,16 +137,23 @@ tm_nom_s23, tm_nom_s4 and tm_nom_s56 (no mismatch).
 
 Every reading's drift was below 0.02 uV, well inside the 20 uV check. The solver's results
 for the same runs (extracted core in the whole circuit, the run folders above) are given in
-the next table. The column for short block simulations with the same seeds is left empty.
+the next table. The last two columns come from the model bench's block runs with the same
+seeds (build/mdl/sim3, 2026-12-22): the six held states as DC circuits with their nulling
+inputs held at their auto-zero values, at input CM 0 V, solved by the same procedure. They
+agree with the transient readings to 0.003 percentage points. The model's own mismatches,
+the ratios of the stages' small-signal transconductances at REF from the same block runs,
+are 0.688, 0.044 and -0.727% (sample 1) and -0.027, -0.030 and 0.057% (sample 2): the held
+gains at +/-40 mV also carry each stage's large-signal curvature and its gain at the input
+CM, which the solver cannot tell apart from the mismatch.
 
-| figure | sample 1 | sample 2 | no mismatch | block simulation, same seed |
-|---|---|---|---|---|
-| mm_ab_pct (%) | 0.76717 | -0.03357 | 0.00000 | not run here |
-| mm_bc_pct (%) | 0.05281 | -0.03086 | 0.00000 | not run here |
-| mm_ca_pct (%) | -0.81371 | 0.06445 | 0.00000 | not run here |
-| gain_common_vv (V/V) | 9.9920186 | 9.9964776 | 10.0000010 | not run here |
-| resid_ppm | 5.5 | 4.2 | 0.0 | not run here |
-| consistent | 1 | 1 | 1 | not run here |
+| figure | sample 1 | sample 2 | no mismatch | block runs, sample 1 | block runs, sample 2 |
+|---|---|---|---|---|---|
+| mm_ab_pct (%) | 0.76717 | -0.03357 | 0.00000 | 0.76906 | -0.03431 |
+| mm_bc_pct (%) | 0.05281 | -0.03086 | 0.00000 | 0.05152 | -0.03269 |
+| mm_ca_pct (%) | -0.81371 | 0.06445 | 0.00000 | -0.81429 | 0.06703 |
+| gain_common_vv (V/V) | 9.9920186 | 9.9964776 | 10.0000010 | 9.9940174 | 9.9985967 |
+| resid_ppm | 5.5 | 4.2 | 0.0 | 11.7 | 13.8 |
+| consistent | 1 | 1 | 1 | 1 | 1 |
 
 Both samples fit the model to within 6 ppm. Without mismatch the six gains agree to the
 printed 0.1 ppm, so the extracted core adds no measurable systematic mismatch between
