@@ -2,7 +2,8 @@
 # Makefile  build, tests, demo and sign-off of skylark-trio
 # ------------------------------------------------------------------------------
 # Each target sets up the Python venv in build/venv that it needs. ngspice, Verilator,
-# Icarus and signoff must already be installed on the machine.
+# Icarus, Magic, OpenROAD with its flow scripts, Yosys and signoff must already be
+# installed on the machine.
 
 SHELL := /bin/bash
 VENV := build/venv

@@ -24,8 +24,8 @@ set ncm = "$&t"
 let t = $ncm + 1
 echo "cm_points = $&t"
 
-* part 1: input CM from 0 to VDD - 1.8 V in 0.1 V steps, then REF, at the corner's
-* temperature; part 2: -40 to 125 C at CM 0 (end 0), CM top (end 1) and REF (end 2).
+* part 1: input CM from 0 to VDD - 1.8 V in 0.1 V steps at the corner's temperature
+* (point 10 is REF, 1.0 V); part 2: -40 to 125 C at CM 0 (end 0), CM top (end 1) and REF (end 2).
 * Each .ac is destroyed once read, or the plots fill the memory.
 foreach part 1 2
   foreach s a b c
@@ -42,13 +42,10 @@ foreach part 1 2
 
     if $part = 1
       set k = 0
-      let t = $ncm + 2
+      let t = $ncm + 1
       repeat $&t
         let t = 0.1*$k
         set c = "$&t"
-        if $k > $ncm
-          set c = 1.0
-        end
         alter @vinp[dc] = $c
         alter @vinn[dc] = $c
         ac lin 1 1 1

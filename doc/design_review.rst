@@ -141,8 +141,9 @@ The first review's findings are covered as follows.
      - ``make tb`` (event order and gaps); seq_tran (dead band on the 5 V PHO)
      - Met: dead band 1.5625 us against 2.5 us, 0 sequence and 0 overlap errors at tt,
        ss_cold and ff_hot (seq_tran, schematic) and at both crossings
-       (doc/crossings.md); ``make tb`` 0 failures. The self-checking bench against the
-       model (seq_bench) is not built yet.
+       (doc/crossings.md); ``make tb`` 0 failures; seq_bench, the self-checking Verilator
+       bench against the model's sequence, 0 failures in 71,145 checks (dead band exactly
+       1.5625 us at every boundary it checks).
 
 3. Second review (F14 to F17)
 =============================
@@ -191,7 +192,7 @@ The findings on the changed plan are covered as follows.
        operating point, chgtol), every figure within 0.5% of its margin at reltol/10;
        faults aim at ``loops`` and LVS.
      - doc/timing.md: the whole clean-clone ``.ci/run``, bench by bench
-     - Bench cuts made: dem 77,169 to 45,392 iterations, held 59,943 to 28,588 (doc/timing.md). Not shown met: the whole .ci/run with the extracted core and both faults was not timed on a clean clone in this issue (signoff/pending, budget_sim_time).
+     - Bench cuts made: dem 77,169 to 45,392 iterations, held 59,943 to 28,588 (doc/timing.md). The clean-clone ``.ci/run`` of d6bad3b (extracted core, faults layout_xnstn_net and out_cm2_width) took 98.9 CPU-minutes and 18.5 minutes on 8 cores, against 200 CPU-minutes: met. The run with the model, the flow and all four faults is recorded in doc/timing.md.
    * - F17
      - Switch-control edges after NUL opens land on C_AZ: 2 fF of imbalance between the
        lines of a pair breaks the offset row

@@ -8,6 +8,7 @@ At each locked corner the drawn core's transconductance is simulated over the in
 without mismatch, and the model bench runs with two mismatch samples. The model is then
 run at every point, with the core's transconductances of that point and the corner's other
 parameters from the model bench's first sample. Writes doc/sweeps.md and two plots.
+With --redraw it reads the runs already in build/sweeps.
 """
 import os
 import subprocess
@@ -23,6 +24,7 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 TEMPS = list(range(-40, 126, 15))
 OUT = os.path.join(ROOT, "build", "sweeps")
 LIMIT_PCT = 0.1
+REF_POINT = 10        # CM point 10 is 1.0 V, the benches' REF
 
 
 def signoff_sim(bench, corner, samples, folder, jobs=1):
@@ -32,10 +34,14 @@ def signoff_sim(bench, corner, samples, folder, jobs=1):
 
 
 def wait(procs):
+    """Wait for the runs. signoff sim exits 1 where a figure misses a row, which a sweep
+    records; what counts is that every run left its figures, which the readers check."""
     for name, proc in procs:
         out, _ = proc.communicate()
-        if proc.returncode != 0:
+        if proc.returncode not in (0, 1):
             raise MeasureError(f"{name} failed: {out.strip().splitlines()[-1] if out.strip() else ''}")
+        if proc.returncode == 1:
+            print(f"sweeps: {name}: {out.strip().splitlines()[-2] if out.strip() else ''}", file=sys.stderr)
 
 
 def read_params(path):
@@ -54,7 +60,7 @@ def text(params):
 def sweep_figures(folder, corner):
     log = open(os.path.join(folder, "spec", "sweep", corner, "run.log"), encoding="utf-8").read()
     npts = int(read_figures(log, ["cm_points"])["cm_points"])
-    names = [f"gm_cm_{s}_{k}" for s in mb.STAGES for k in range(npts + 1)]
+    names = [f"gm_cm_{s}_{k}" for s in mb.STAGES for k in range(npts)]
     names += [f"gm_temp_{s}_e{e}_{j}" for s in mb.STAGES for e in range(3) for j in range(len(TEMPS))]
     return npts, read_figures(log, names)
 
@@ -66,14 +72,22 @@ def model_at(binary, folder, base, gm_cm, gm_ref):
     return read_figures(mb.run_model(folder, text(p), binary), mb.MODEL_NAMES)
 
 
-def main():
+def main(argv):
     os.makedirs(OUT, exist_ok=True)
+    if "--redraw" not in argv:
+        simulate()
+    return tabulate()
+
+
+def simulate():
     procs = [(f"sweep {c}", signoff_sim("sweep", c, 0, os.path.join(OUT, f"sweep_{c}"))) for c in CORNERS]
     procs.append(("model tt", signoff_sim("model", "tt", 2, os.path.join(OUT, "model_tt"), 2)))
     wait(procs)
     procs = [(f"model {c}", signoff_sim("model", c, 2, os.path.join(OUT, f"model_{c}"), 2)) for c in CORNERS[1:]]
     wait(procs)
 
+
+def tabulate():
     binary = mb.build_model(OUT)
     rows_cm, rows_temp, rows_model = {}, {}, []
     for c in CORNERS:
@@ -85,7 +99,7 @@ def main():
             rows_model.append((c, sample, fig))
 
         npts, sw = sweep_figures(os.path.join(OUT, f"sweep_{c}"), c)
-        ref = {s: sw[f"gm_cm_{s}_{npts}"] for s in mb.STAGES}
+        ref = {s: sw[f"gm_cm_{s}_{REF_POINT}"] for s in mb.STAGES}
         rows_cm[c] = []
         for k in range(npts):
             cm = {s: sw[f"gm_cm_{s}_{k}"] for s in mb.STAGES}
@@ -176,40 +190,33 @@ def plot(rows_cm, rows_temp):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    fig, ax = plt.subplots(figsize=(5.5, 3.4), dpi=110)
-    for c in CORNERS:
-        x = [r[0] for r in rows_cm[c]]
-        y = [r[1]["model_gain_err_pct"] for r in rows_cm[c]]
-        ax.plot(x, y, marker=".", label=c)
-    for lim in (LIMIT_PCT, -LIMIT_PCT):
-        ax.axhline(lim, color="grey", linestyle="--", linewidth=0.8)
-    ax.set_xlabel("input CM (V)")
-    ax.set_ylabel("gain error (%)")
-    ax.set_title("Gain error against input CM (model, extracted core)", fontsize=9)
-    ax.grid(True, linewidth=0.3)
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(os.path.join(ROOT, "doc", "gain_cm.png"))
+    def figure(curves, xlabel, title, name, legend_columns):
+        fig, ax = plt.subplots(figsize=(5.5, 3.4), dpi=110)
+        for x, y, label, style in curves:
+            ax.plot(x, y, marker=".", linestyle=style, label=label)
+        for lim in (LIMIT_PCT, -LIMIT_PCT):
+            ax.axhline(lim, color="grey", linestyle="--", linewidth=0.8)
+        ax.set_xlabel(xlabel)
+        ax.set_ylabel("gain error (%)")
+        ax.set_title(title, fontsize=9)
+        ax.grid(True, linewidth=0.3)
+        ax.legend(fontsize=7, ncol=legend_columns)
+        fig.tight_layout()
+        fig.savefig(os.path.join(ROOT, "doc", name))
 
-    fig, ax = plt.subplots(figsize=(5.5, 3.4), dpi=110)
+    curves = [([r[0] for r in rows_cm[c]], [r[1]["model_gain_err_pct"] for r in rows_cm[c]], c, "-")
+              for c in CORNERS]
+    figure(curves, "input CM (V)", "Gain error against input CM (model, extracted core)", "gain_cm.png", 1)
+    curves = []
     for c in CORNERS:
-        ax.plot(TEMPS, [r[1]["model_gain_err_pct"] for r in rows_temp[c]], marker=".", label=f"{c} CM 0")
-        ax.plot(TEMPS, [r[2]["model_gain_err_pct"] for r in rows_temp[c]], marker=".", linestyle=":",
-                label=f"{c} CM top")
-    for lim in (LIMIT_PCT, -LIMIT_PCT):
-        ax.axhline(lim, color="grey", linestyle="--", linewidth=0.8)
-    ax.set_xlabel("temperature (C)")
-    ax.set_ylabel("gain error (%)")
-    ax.set_title("Gain error against temperature (model, extracted core)", fontsize=9)
-    ax.grid(True, linewidth=0.3)
-    ax.legend(fontsize=7, ncol=2)
-    fig.tight_layout()
-    fig.savefig(os.path.join(ROOT, "doc", "gain_temp.png"))
+        curves.append((TEMPS, [r[1]["model_gain_err_pct"] for r in rows_temp[c]], f"{c} CM 0", "-"))
+        curves.append((TEMPS, [r[2]["model_gain_err_pct"] for r in rows_temp[c]], f"{c} CM top", ":"))
+    figure(curves, "temperature (C)", "Gain error against temperature (model, extracted core)", "gain_temp.png", 2)
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (MeasureError, OSError) as exc:
         print(f"sweeps: {exc}", file=sys.stderr)
         sys.exit(1)

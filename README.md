@@ -87,8 +87,8 @@ With mismatch the six states' gains differ, and OUT steps from state to state: b
 +/-7 mV (1.75% of 400 mV) at ff_hot, CM 0, sample 3, settling with a time constant of
 about 2 us after each boundary. That figure was read from the waveforms of the first
 cut's clean-clone CI run (schematic). On the extracted core the model bench gives a step
-of up to 3.1 mV at +40 mV at tt (sample 1, build/mdl/sim3), and doc/sweeps.md gives the
-model's figure at every corner.
+of up to 3.1 mV at +40 mV at tt and 3.5 mV at ss_cold (first mismatch sample,
+`make sweeps`, doc/sweeps.md).
 The DEM cycle's average cancels the steps; an ADC that samples in step with SYNC over
 whole cycles sees the average.
 
@@ -122,8 +122,8 @@ prints; the present design ends OPEN.
 ## Use
 
 Two commands do all the set-up on a fresh machine (a Python venv in build/venv from
-requirements.txt; the EDA tools are the machine's: ngspice 45, Verilator, Icarus,
-signoff):
+requirements.txt; the EDA tools are the machine's: ngspice 45, Verilator, Icarus, Magic,
+OpenROAD with its flow scripts in $FLOW_HOME, Yosys and signoff):
 
     make demo     # the main job: the rotating amplifier at typical, prints offset and gain,
                   # and draws OUT and FB over a DEM cycle in build/demo/dem_cycle.png

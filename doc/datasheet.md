@@ -110,6 +110,11 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so the 
 .noise on the held signal path with the holding integrators' outputs as DC sources, which
 leaves out the auto-zero noise folding.
 
+The model's agreement row is stated at typical. At the other corners the same bench gives
++0.030 and +0.037 pp (ss_cold) and -0.026 and -0.012 pp (ff_hot) against the 0.02 pp that
+holds at typical (`make sweeps`, doc/sweeps.md, section 3). The model's gain error over the
+input CM and temperature (figures 2 and 3) is therefore good to about 0.04 pp.
+
 The gain error misses the limit at the fast and hot corner with the input common mode at
 0 V. There the input devices' transconductance falls with their drain-source voltage, and
 the bias tail's current rises, by a term that DEM does not cancel (core_gain shows the same
@@ -179,8 +184,9 @@ auto-zero nodes drift by leakage (about 5 uV/ms at 125 C).
 
 With mismatch the six states' gains differ, so OUT steps from state to state and settles
 with a time constant of about 2 us after each boundary. The cycle's average cancels the
-steps to second order. The model bench gives a step of up to 3.1 mV at +40 mV (tt, sample
-1, build/mdl/sim3), and doc/sweeps.md gives it at every corner. The first cut's CI run
+steps to second order. The model gives a step of up to 3.1 mV at +40 mV at tt and up to
+3.5 mV at ss_cold (the model bench's first mismatch sample at each corner, `make sweeps`,
+doc/sweeps.md). The first cut's CI run
 (schematic core) showed up to +/-7 mV at ff_hot, CM 0, sample 3. A converter that
 averages over whole cycles in step with SYNC sees the cycle average.
 
