@@ -9,7 +9,6 @@ in the chip's own order (the 24 output buffers of skylark_trio_lb, then ppp_anal
 that every device takes the same mismatch draw. Both print the threshold shift of one
 input device of stage A to show it.
 """
-import math
 import os
 import re
 import subprocess
