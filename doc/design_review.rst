@@ -113,7 +113,11 @@ The first review's findings are covered as follows.
        from an injected step. Final test reads within 1 ms of entering a state.
      - ``held`` deck; a held-state drift run at ff_hot outside CI
      - The held runs converge only by the transient fallback, as expected. The drift run
-       is not built yet (signoff/pending, drift_run).
+       (benches/drift.sp, states 1 and 4 at ff_hot, +40 mV, no mismatch, build/drift,
+       2026-12-22) saw OUT move by 0.1 uV between 100 us and 1 ms after the entry in both
+       states (-0.011 uV/ms at the input). That is below ngspice's 1 uV voltage tolerance
+       at OUT, so the run bounds the drift at about 0.1 uV/ms at the input, well under the
+       5 uV/ms estimated.
    * - F10
      - CI does not fit 2 cores: about 285 CPU-minutes of rows and faults
      - medium

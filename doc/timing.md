@@ -178,17 +178,14 @@ ppp_core took 126 s.
 
 ## 7. What is left
 
-- A clean-clone `.ci/run` with the cut decks, to replace the estimate of section 6.
 - The held cut was checked at tt in state 1 and at ss_cold in state 4 only, and the dem cut
   at tt with cmtop 0 only.
 - held still pays 2 ms an iteration in Sparse. Why KLU is slower on this deck is not known.
 - dem spends 4,002 iterations in its operating point. uic would save them but changes the
   warm-up cycle, and was not tried.
-- Since dd17fc5 the sign-off simulates the extracted core in place of ppp_gm and ppp_sw.
-  Its capacitors change the time of every whole-chip run, and the cut decks have not been
-  timed on it.
-- The model bench and the four faults are not built yet, and their time is not known.
-- The times were taken beside none to eight other ngspice runs on the 8 cores, and the
-  same run's CPU time moved by up to 1.8 times with the load (dem before chgtol, 167.7 to
-  296.3 s). Beside the eight runs of a CI run, a dem run may still pass 4 CPU-minutes,
-  and held comes close (225.5 s beside three runs).
+- The model bench's block decks take three quarters of its time. In build/mdl/sim3 (tt,
+  beside one other run) a sample took 9.4 minutes: 0.5 for the auto-zero points, 2.0 for
+  the stage transconductances, 4.5 for the six held states, 0.1 for the model and 2.3 for
+  the rotating run. Their operating points converge only by gmin stepping.
+- A run's time moves with the load on the machine: the same dem run took 167.7 to 296.3 s
+  with none to eight other runs beside it (section 4).
