@@ -191,10 +191,12 @@ def gm_deck(header, netlist, order, dvdd, az):
                 body += ["alter @vsp[acmag] = 0.5", "alter @vsn[acmag] = 0.5", "alter @vfbs[acmag] = 0"]
             else:
                 body += ["alter @vsp[acmag] = 0", "alter @vsn[acmag] = 0", "alter @vfbs[acmag] = 1"]
+            # Every .ac solves its own operating point, so one .ac takes both frequencies
+            # (1 Hz and 100 kHz, points 0 and 5 of a decade sweep).
             body += ["op"] + echo(f"i0_{role}_{s}_a", "i(vx1) - i(vx2)")
-            body += ["ac lin 1 1 1"] + echo(f"g_{role}_{s}_s", "real(i(vx1) - i(vx2))")
+            body += ["ac dec 1 1 100k"] + echo(f"g_{role}_{s}_s", "real(i(vx1)[0] - i(vx2)[0])")
             if role == "feedback":
-                body += ["ac lin 1 100k 100k"] + echo(f"cg_{s}_f", "-imag(i(vfbs))/(2*pi*1e5)")
+                body += echo(f"cg_{s}_f", "-imag(i(vfbs)[5])/(2*pi*1e5)")
         body += set_aux(az, s, "ref")
     return "\n".join(lines + control(body))
 
@@ -212,15 +214,15 @@ def held_deck(header, netlist, order, dvdd, az):
         for k, s in enumerate(STAGES):
             which = "cm" if roles[k] in ("input", "az_cm_sht") else "ref"
             body += set_aux(az, s, which)
-        body += ["alter @vsp[acmag] = 0", "alter @vsn[acmag] = 0", "alter @vinj[acmag] = 1"]
-        for sign, tag in ((1, "p"), (-1, "n")):
-            body += [f"alter @vsp[dc] = {INPUT_CM + sign * VIN / 2:.6g}",
-                     f"alter @vsn[dc] = {INPUT_CM - sign * VIN / 2:.6g}", "op"]
-            body += echo(f"out{tag}_{step}_v", "v(OUT) - v(REF)") + echo(f"fb{tag}_{step}_v", "v(FB) - v(REF)")
-        body += [f"alter @vsp[dc] = {INPUT_CM}", f"alter @vsn[dc] = {INPUT_CM}",
-                 "ac lin 1 1u 1u", "let tl = -v(FB)/v(FBS)"]
-        body += echo(f"loop_{step}", "mag(tl)") + echo(f"loop_phase_{step}_deg", "180/pi*ph(tl)")
-        body += ["ac lin 1 50k 50k", "let tl = -v(FB)/v(FBS)"] + echo(f"loop_50k_{step}", "mag(tl)")
+        # Every .ac solves its own operating point (a cold start each), so there are three:
+        # the input's gain at 1 uHz, the loop gain at 1 uHz and 100 kHz (points 0 and 11),
+        # and OUT's impedance at 1 MHz.
+        body += ["alter @vsp[acmag] = 0.5", "alter @vsn[acmag] = 0.5", "alter @vinj[acmag] = 0",
+                 "ac lin 1 1u 1u"]
+        body += echo(f"gain_out_{step}", "real(v(OUT))") + echo(f"gain_fb_{step}", "real(v(FB))")
+        body += ["alter @vsp[acmag] = 0", "alter @vsn[acmag] = 0", "alter @vinj[acmag] = 1",
+                 "ac dec 1 1u 100k", "let tl = -v(FB)/v(FBS)"]
+        body += echo(f"loop_{step}", "mag(tl[0])") + echo(f"loop_100k_{step}", "mag(tl[11])")
         body += ["alter @vinj[acmag] = 0", "alter @iout[acmag] = 1", "ac lin 1 1meg 1meg"]
         body += echo(f"cout_{step}_f", "1/(2*pi*1e6*mag(v(OUT)))") + ["alter @iout[acmag] = 0"]
     return "\n".join(lines + control(body))
@@ -271,8 +273,8 @@ def rotating_deck(header, netlist, folder, dem_path=os.path.join(ROOT, "benches"
 AZ_NAMES = [f"az{p}_{w}_{s}" for p in "pn" for w in ("ref", "cm") for s in STAGES]
 GM_NAMES = [f"{q}_{r}_{s}_{u}" for s in STAGES for r in ("input", "feedback")
             for q, u in (("g", "s"), ("i0", "a"))] + [f"cg_{s}_f" for s in STAGES]
-HELD_NAMES = [f"{q}{t}_{n}_v" for n in range(1, 7) for q in ("out", "fb") for t in "pn"] + \
-             [f"{q}_{n}{u}" for n in range(1, 7) for q, u in (("loop", ""), ("loop_50k", ""), ("cout", "_f"))]
+HELD_NAMES = [f"{q}_{n}{u}" for n in range(1, 7)
+              for q, u in (("gain_out", ""), ("gain_fb", ""), ("loop", ""), ("loop_100k", ""), ("cout", "_f"))]
 
 
 def spice(folder, name, text, timeout):
@@ -318,11 +320,11 @@ def model_parameters(az, gm, held):
     for s in STAGES:
         lines.append(f"cg_{s} {gm[f'cg_{s}_f']:.9e}")
     for n in range(1, 7):
-        for name in (f"loop_{n}", f"loop_50k_{n}", f"cout_{n}_f"):
+        for name in (f"loop_{n}", f"loop_100k_{n}", f"cout_{n}_f", f"gain_out_{n}", f"gain_fb_{n}"):
             if held[name] <= 0:
                 raise MeasureError(f"state {n}: {name} = {held[name]} is not positive")
-        beta = (held[f"fbp_{n}_v"] - held[f"fbn_{n}_v"]) / (held[f"outp_{n}_v"] - held[f"outn_{n}_v"])
-        lines += [f"loop_{n} {held[f'loop_{n}']:.9e}", f"crossover_{n} {5e4 * held[f'loop_50k_{n}']:.9e}",
+        beta = held[f"gain_fb_{n}"] / held[f"gain_out_{n}"]
+        lines += [f"loop_{n} {held[f'loop_{n}']:.9e}", f"crossover_{n} {1e5 * held[f'loop_100k_{n}']:.9e}",
                   f"cout_{n} {held[f'cout_{n}_f']:.9e}", f"beta_{n} {beta:.9e}"]
     lines.append(f"vin {VIN:.9e}")
     return "\n".join(lines) + "\n"
@@ -393,7 +395,7 @@ def main(env=os.environ):
               f"({az['probe_delvto_v']} and {rot['probe_delvto_v']} V)", file=sys.stderr)
         return 1
 
-    dc = [(held[f"outp_{n}_v"] - held[f"outn_{n}_v"]) / (2 * VIN) for n in range(1, 7)]
+    dc = [held[f"gain_out_{n}"] for n in range(1, 7)]
     try:
         solved = solve({str(n): g for n, g in enumerate(dc, 1)})
     except ReadingError as exc:

@@ -84,14 +84,14 @@ def _gm(g_in=1.2e-4, g_fb=-1.2e-4):
 def _held(**over):
     held = {}
     for n in range(1, 7):
-        held.update({f"loop_{n}": 1e6, f"loop_50k_{n}": 1.6, f"cout_{n}_f": 1e-11,
-                     f"outp_{n}_v": 0.4, f"outn_{n}_v": -0.4, f"fbp_{n}_v": 0.04, f"fbn_{n}_v": -0.04})
+        held.update({f"loop_{n}": 1e6, f"loop_100k_{n}": 0.8, f"cout_{n}_f": 1e-11,
+                     f"gain_out_{n}": 10.0, f"gain_fb_{n}": 1.0})
     held.update(over)
     return held
 
 
 def test_parameters_refer_offsets_to_the_gates():
-    text = mb.model_parameters({}, _gm(), _held(fbn_3_v=-0.036))
+    text = mb.model_parameters({}, _gm(), _held(gain_fb_3=0.95))
     values = dict(line.split() for line in text.splitlines())
     assert len(values) == 40
     assert float(values["os_cm_a"]) == pytest.approx(-1e-6)
@@ -99,7 +99,7 @@ def test_parameters_refer_offsets_to_the_gates():
     assert float(values["gm_ref_c"]) == pytest.approx(1.2e-4)
     assert float(values["crossover_2"]) == pytest.approx(8e4)
     assert float(values["beta_1"]) == pytest.approx(0.1)
-    assert float(values["beta_3"]) == pytest.approx(0.076 / 0.8)
+    assert float(values["beta_3"]) == pytest.approx(0.095)
 
 
 def test_parameters_reject_a_feedback_stage_of_the_wrong_sign():

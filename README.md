@@ -35,14 +35,13 @@ file; levels `ppp_core` (the block to be drawn), `ppp_analog`, `skylark_trio`.
 
 ## Results
 
-The analog figures below come from the clean-clone CI run of commit d6bad3b on 2026-12-22
-(`.ci/run`: `signoff run` on signoff/ppp_core.toml and signoff/skylark_trio.toml), on the
-extracted core, over the three locked corners, both input common modes and three mismatch
-samples where the row asks for them. signoff labels them "schematic" because the
-configuration is of kind models; the core in them is the extracted one. The model and
-logic rows come from work-tree runs of the same day (model bench build/mdl/sim3, seq_bench
-and seq_reset build/sim, flow build/h2/sim). The datasheet (doc/datasheet.md) gives the
-same figures with the curves.
+The figures below come from the clean-clone CI run of commit 577f6ee on 2026-12-22
+(`.ci/run`: `signoff run` on signoff/ppp_core.toml and signoff/skylark_trio.toml, both
+SIGNOFF OPEN, every fault caught), on the extracted core, over the three locked corners,
+both input common modes and three mismatch samples where the row asks for them. signoff
+labels the analog figures "schematic" because the configuration is of kind models; the
+core in them is the extracted one. Every analog figure equals that of the previous clean
+run (d6bad3b). The datasheet (doc/datasheet.md) gives the same figures with the curves.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|

@@ -76,15 +76,12 @@ as a crossing (doc/crossings.md).
 ## 5. Electrical characteristics
 
 Every figure below is the worst over the three corners, both input common modes (0 V and
-VDD - 1.8 V) and three fixed-seed mismatch samples where the row asks for them. The rows
-of the whole amplifier come from the clean-clone CI run of commit d6bad3b on 2026-12-22
-(`signoff run signoff/skylark_trio.toml`), in which the core is the extracted layout
-(capacitance only) and every other block is a schematic with junction areas and estimated
-wire loads. signoff labels these figures "schematic" because its configuration is of kind
-models. The core_gain row comes from `signoff run signoff/ppp_core.toml` in the same run.
-The model and logic rows come from runs in the work tree on 2026-12-22 (build/mdl/sim3 for
-the model, build/sim/seq_bench and build/sim/seq_reset for the sequencer, build/h2/sim for
-the flow).
+VDD - 1.8 V) and three fixed-seed mismatch samples where the row asks for them. Every
+figure comes from the clean-clone CI run of commit 577f6ee on 2026-12-22 (`signoff run
+signoff/skylark_trio.toml` and `signoff run signoff/ppp_core.toml`), in which the core is
+the extracted layout (capacitance only) and every other block is a schematic with junction
+areas and estimated wire loads. signoff labels the analog figures "schematic" because its
+configuration is of kind models.
 
 | parameter | condition | limit | worst figure | range | status |
 |---|---|---|---|---|---|
@@ -125,11 +122,11 @@ within -0.055 to -0.009%.
 ## 6. Typical characteristics
 
 Figure 1 gives the offset and gain error of every corner, common mode and mismatch sample
-(whole amplifier, extracted core, CI run of d6bad3b). Figures 2 and 3 give the gain error
+(whole amplifier, extracted core, CI run of 577f6ee). Figures 2 and 3 give the gain error
 against the input CM and against temperature from the model (`make sweeps`, doc/sweeps.md),
 without mismatch. Figures 4 and 5 show held state 1 at tt: the settling after entering
 it with a -40 to +40 mV step, and its loop gain from a series injection at the FB tap
-(CI run of d6bad3b, drawn by python/plot_datasheet.py).
+(CI run of 577f6ee, drawn by python/plot_datasheet.py).
 
 ![Figure 1: offset and gain error over corners and samples](offset_corners.png)
 
@@ -145,7 +142,7 @@ it with a -40 to +40 mV step, and its loop gain from a series injection at the F
 
 The stages draw no DC current from INP and INN, but the switched gate charge of the
 rotation gives each input an average current. The table gives the average currents over
-a DEM cycle at +40 mV from the dem bench (CI run of d6bad3b, three samples each, the
+a DEM cycle at +40 mV from the dem bench (CI run of 577f6ee, three samples each, the
 spread between samples below 0.2 nA). A positive current flows into the pin.
 
 | corner | input CM | INP (nA) | INN (nA) | offset per kOhm of balanced source (uV) | offset per kOhm of source imbalance (uV) |
@@ -212,7 +209,7 @@ pair a 2 x 2 common centroid with end dummies in one n-well tied to its tail, th
 auto-zero pairs between VSS tracks and the 5 V controls in channels of their own. It is
 DRC clean and matches its schematic in LVS, and its extracted netlist has 10.6 pF of
 wiring capacitance. A 5 V control couples at most 0.045 fF more to one line of an
-auto-zero pair than to the other (signoff run of ppp_core.toml in the CI run of d6bad3b).
+auto-zero pair than to the other (signoff run of ppp_core.toml in the CI run of 577f6ee).
 The picture is drawn from the built GDS by python/plot_layout.py.
 
 ![Figure 6: ppp_core layout](ppp_core_layout.png)

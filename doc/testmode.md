@@ -138,9 +138,13 @@ tm_nom_s23, tm_nom_s4 and tm_nom_s56 (no mismatch).
 Every reading's drift was below 0.02 uV, well inside the 20 uV check. The solver's results
 for the same runs (extracted core in the whole circuit, the run folders above) are given in
 the next table. The last two columns come from the model bench's block runs with the same
-seeds (build/mdl/sim3, 2026-12-22): the six held states as DC circuits with their nulling
-inputs held at their auto-zero values, at input CM 0 V, solved by the same procedure. They
-agree with the transient readings to 0.003 percentage points. The model's own mismatches,
+seeds (build/mdl/sim3, 2026-12-22, the bench as of commit acd6de7): the six held states as
+DC circuits with their nulling inputs held at their auto-zero values, read by operating
+points at +/-40 mV at input CM 0 V and solved by the same procedure. They agree with the
+transient readings to 0.003 percentage points. The bench now reads the held gains by .ac
+(small signal, one operating point fewer per state), and gives 0.689, 0.043 and -0.728%
+for sample 1 and -0.029, -0.031 and 0.060% for sample 2 (build/mdl/sim4): the readings at
++/-40 mV carry 0.08 percentage points of large-signal curvature in sample 1. The model's own mismatches,
 the ratios of the stages' small-signal transconductances at REF from the same block runs,
 are 0.688, 0.044 and -0.727% (sample 1) and -0.027, -0.030 and 0.057% (sample 2): the held
 gains at +/-40 mV also carry each stage's large-signal curvature and its gain at the input

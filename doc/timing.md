@@ -149,6 +149,7 @@ the cuts of section 3 and on the schematic core.
 | 2026-12-22, commit 350a468, beside a few short block runs | 48.6 min | not taken | 362 (dem 7.5 to 10.2, held 7.1 to 11.0, loops 5.3 to 6.6, startup 4.8 to 6.6, idd 3.3) | 200 | missed by 81% |
 | 2026-12-22, commit cb7085e, alone | 34.2 min | not taken | 250 (dem 5.9 to 7.0, held 4.7 to 7.3, loops 3.2 to 4.3, startup 4.1 to 5.0, idd 2.9, noise 0.2, ls 0.1) | 200 | missed by 25% |
 | 2026-12-22, commit d6bad3b (cut decks, extracted core, faults layout_xnstn_net and out_cm2_width) | 18.5 min | 98.9 CPU-minutes (user 5,882 s, system 47 s) | 109 | 200 | met, with 51% of the budget |
+| 2026-12-22, commit 577f6ee (with the model bench, seq_bench, seq_reset, seq_flow and all four faults) | 47.1 min | 214.1 CPU-minutes (user 12,759 s, system 84 s) | 210 (ppp_core 5.2, skylark_trio 205.1, the flow and logic benches included) | 200 | missed by 7% |
 
 The last run was timed with `/usr/bin/time -v bash .ci/run` in /work/cirun, with an empty
 HOME and CI=true, beside two or three short jobs of other work on the same machine (an
@@ -175,6 +176,32 @@ The CPU time of the whole run (98.9 minutes) is below the sum of the run-minutes
 run now takes 1.6 to 2.1 minutes and a held run 1.5 to 2.5 against 4 CPU-minutes each.
 The `signoff run` of skylark_trio took 742 s for its rows and 263 s for its fault; that of
 ppp_core took 126 s.
+
+The run of 577f6ee was timed the same way with nothing else running on the machine. Its
+run-minutes for skylark_trio, bench by bench, are given in the next table (ppp_core's nine
+core runs took 5.2).
+
+| configuration | bench | runs | run-minutes | shortest and longest run |
+|---|---|---|---|---|
+| skylark_trio | dem | 18 | 53.9 | 2.14 to 3.88 |
+| skylark_trio | held | 18 | 50.9 | 2.19 to 3.68 |
+| skylark_trio | model | 2 | 26.7 | 12.95 to 13.79 |
+| skylark_trio | loops | 3 | 16.5 | 4.78 to 6.11 |
+| skylark_trio | startup | 3 | 9.5 | 2.85 to 3.50 |
+| skylark_trio | seq_flow | 1 | 3.1 | |
+| skylark_trio | idd | 1 | 2.5 | |
+| skylark_trio | noise, ls, seq_bench, seq_reset | 9 | 1.2 | |
+| skylark_trio | fault bias_tail_b_fingers (model, two samples) | 2 | 25.7 | 11.35 to 14.38 |
+| skylark_trio | fault out_cm2_width (loops at three corners) | 3 | 14.9 | 3.95 to 6.39 |
+| skylark_trio | fault seq_nul_early (seq_bench) | 1 | 0.2 | |
+
+The model bench and its fault add 52 run-minutes, and every transient ran slower than in
+the run of d6bad3b (dem 2.1 to 3.9 minutes against 1.6 to 2.1) with more runs side by side.
+The model bench spent three quarters of its time in the operating points of its block
+decks: every .ac solves its own operating point from a cold start (gmin stepping, about
+10 s each on one thread), and the held-state deck made 30 of them. It now makes 18 (one .ac
+per quantity group instead of one per frequency, and the held gains from the .ac instead
+of two operating points at +/-40 mV).
 
 ## 7. What is left
 
