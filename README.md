@@ -35,13 +35,13 @@ file; levels `ppp_core` (the block to be drawn), `ppp_analog`, `skylark_trio`.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 577f6ee on 2026-12-22
+The figures below come from the clean-clone CI run of commit 9e80ac1 on 2026-12-22
 (`.ci/run`: `signoff run` on signoff/ppp_core.toml and signoff/skylark_trio.toml, both
 SIGNOFF OPEN, every fault caught), on the extracted core, over the three locked corners,
 both input common modes and three mismatch samples where the row asks for them. signoff
 labels the analog figures "schematic" because the configuration is of kind models; the
 core in them is the extracted one. Every analog figure equals that of the previous clean
-run (d6bad3b). The datasheet (doc/datasheet.md) gives the same figures with the curves.
+runs (d6bad3b and 577f6ee). The datasheet (doc/datasheet.md) gives the same figures with the curves.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
@@ -59,7 +59,7 @@ run (d6bad3b). The datasheet (doc/datasheet.md) gives the same figures with the 
 | level shifter at the F8 crossings | delay <= 150 ns, skew <= 312 ns | 2.97 ns, 2.28 ns | ss_cold at VDD 3.0 V | met |
 | core_gain (ppp_core.toml) | +/-0.1% | +0.144% (-0.003 to +0.144) | ff_hot, sample 2 | **not met**: pending |
 | coupling of a 5 V control to an auto-zero pair (ppp_core.toml) | <= 0.1 fF | 0.045 fF | sht_*_hb on op/on | met |
-| model_agreement: model less transistors, averaged gain error | +/-0.02 pp | +0.0144 pp (+0.0060 to +0.0144) | tt, sample 2 | met |
+| model_agreement: model less transistors, averaged gain error | +/-0.02 pp | +0.0144 pp (+0.0059 to +0.0144) | tt, sample 2 | met |
 | model_dem_residual (the project's own): Delta^2/2 of the stage mismatches | <= 0.005% | 0.0017% | tt, sample 1 | met |
 | logic_bench, logic_bench_checks | 0 failures, >= 500 checks | 0 failures, 71,145 checks | Verilator | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | met |

@@ -77,7 +77,7 @@ as a crossing (doc/crossings.md).
 
 Every figure below is the worst over the three corners, both input common modes (0 V and
 VDD - 1.8 V) and three fixed-seed mismatch samples where the row asks for them. Every
-figure comes from the clean-clone CI run of commit 577f6ee on 2026-12-22 (`signoff run
+figure comes from the clean-clone CI run of commit 9e80ac1 on 2026-12-22 (`signoff run
 signoff/skylark_trio.toml` and `signoff run signoff/ppp_core.toml`), in which the core is
 the extracted layout (capacitance only) and every other block is a schematic with junction
 areas and estimated wire loads. signoff labels the analog figures "schematic" because its
@@ -97,7 +97,7 @@ configuration is of kind models.
 | supply current | 5.0 V, 27 C, tt | <= 600 uA | 207.7 uA | | met |
 | white input noise (stretch) | held signal path, .noise | <= 40 nV/rtHz | 57.2 nV/rtHz | 36.2 to 57.2 | missed, gates nothing |
 | core transconductance against CM (core_gain) | extracted core alone | +/-0.1% | +0.144% | -0.003 to +0.144% | not met (ff_hot) |
-| model against transistors (model_agreement) | tt, two samples | +/-0.02 pp | +0.0144 pp | +0.0060 to +0.0144 pp | met |
+| model against transistors (model_agreement) | tt, two samples | +/-0.02 pp | +0.0144 pp | +0.0059 to +0.0144 pp | met |
 | sequencer bench (logic_bench) | Verilator | 0 failures, >= 500 checks | 0 failures | 71,145 checks | met |
 | reset test (logic_reset) | Icarus | 0 unknown outputs | 0 | | met |
 | routing (logic_route) | stock OpenROAD flow, sky130hd | 0 violations | 0 | | met |
@@ -122,11 +122,11 @@ within -0.055 to -0.009%.
 ## 6. Typical characteristics
 
 Figure 1 gives the offset and gain error of every corner, common mode and mismatch sample
-(whole amplifier, extracted core, CI run of 577f6ee). Figures 2 and 3 give the gain error
+(whole amplifier, extracted core, CI run of 9e80ac1). Figures 2 and 3 give the gain error
 against the input CM and against temperature from the model (`make sweeps`, doc/sweeps.md),
 without mismatch. Figures 4 and 5 show held state 1 at tt: the settling after entering
 it with a -40 to +40 mV step, and its loop gain from a series injection at the FB tap
-(CI run of 577f6ee, drawn by python/plot_datasheet.py).
+(CI run of 9e80ac1, drawn by python/plot_datasheet.py).
 
 ![Figure 1: offset and gain error over corners and samples](offset_corners.png)
 
@@ -142,7 +142,7 @@ it with a -40 to +40 mV step, and its loop gain from a series injection at the F
 
 The stages draw no DC current from INP and INN, but the switched gate charge of the
 rotation gives each input an average current. The table gives the average currents over
-a DEM cycle at +40 mV from the dem bench (CI run of 577f6ee, three samples each, the
+a DEM cycle at +40 mV from the dem bench (CI run of 9e80ac1, three samples each, the
 spread between samples below 0.2 nA). A positive current flows into the pin.
 
 | corner | input CM | INP (nA) | INN (nA) | offset per kOhm of balanced source (uV) | offset per kOhm of source imbalance (uV) |
@@ -209,7 +209,7 @@ pair a 2 x 2 common centroid with end dummies in one n-well tied to its tail, th
 auto-zero pairs between VSS tracks and the 5 V controls in channels of their own. It is
 DRC clean and matches its schematic in LVS, and its extracted netlist has 10.6 pF of
 wiring capacitance. A 5 V control couples at most 0.045 fF more to one line of an
-auto-zero pair than to the other (signoff run of ppp_core.toml in the CI run of 577f6ee).
+auto-zero pair than to the other (signoff run of ppp_core.toml in the CI run of 9e80ac1).
 The picture is drawn from the built GDS by python/plot_layout.py.
 
 ![Figure 6: ppp_core layout](ppp_core_layout.png)

@@ -150,6 +150,7 @@ the cuts of section 3 and on the schematic core.
 | 2026-12-22, commit cb7085e, alone | 34.2 min | not taken | 250 (dem 5.9 to 7.0, held 4.7 to 7.3, loops 3.2 to 4.3, startup 4.1 to 5.0, idd 2.9, noise 0.2, ls 0.1) | 200 | missed by 25% |
 | 2026-12-22, commit d6bad3b (cut decks, extracted core, faults layout_xnstn_net and out_cm2_width) | 18.5 min | 98.9 CPU-minutes (user 5,882 s, system 47 s) | 109 | 200 | met, with 51% of the budget |
 | 2026-12-22, commit 577f6ee (with the model bench, seq_bench, seq_reset, seq_flow and all four faults) | 47.1 min | 214.1 CPU-minutes (user 12,759 s, system 84 s) | 210 (ppp_core 5.2, skylark_trio 205.1, the flow and logic benches included) | 200 | missed by 7% |
+| 2026-12-22, commit 9e80ac1 (the same, with the model bench's block decks cut from 30 to 18 operating points in the held states) | 33.5 min | 178.9 CPU-minutes (user 10,638 s, system 94 s) | 176 (ppp_core 4.3, skylark_trio 171.4) | 200 | met, with 89% of the budget |
 
 The last run was timed with `/usr/bin/time -v bash .ci/run` in /work/cirun, with an empty
 HOME and CI=true, beside two or three short jobs of other work on the same machine (an
@@ -202,6 +203,28 @@ decks: every .ac solves its own operating point from a cold start (gmin stepping
 10 s each on one thread), and the held-state deck made 30 of them. It now makes 18 (one .ac
 per quantity group instead of one per frequency, and the held gains from the .ac instead
 of two operating points at +/-40 mV).
+
+The run of 9e80ac1, the last one, was timed the same way with nothing else running. Its
+run-minutes for skylark_trio are given in the next table (ppp_core's core runs took 4.3).
+
+| configuration | bench | runs | run-minutes | shortest and longest run |
+|---|---|---|---|---|
+| skylark_trio | dem | 18 | 51.7 | 2.53 to 3.45 |
+| skylark_trio | held | 18 | 43.4 | 1.89 to 3.05 |
+| skylark_trio | model | 2 | 16.0 | 7.77 to 8.28 |
+| skylark_trio | loops | 3 | 14.6 | 4.30 to 5.32 |
+| skylark_trio | startup | 3 | 8.9 | 2.63 to 3.21 |
+| skylark_trio | seq_flow | 1 | 3.0 | |
+| skylark_trio | idd | 1 | 2.3 | |
+| skylark_trio | noise, ls, seq_bench, seq_reset | 9 | 1.0 | |
+| skylark_trio | fault bias_tail_b_fingers (model, two samples) | 2 | 16.8 | 8.13 to 8.64 |
+| skylark_trio | fault out_cm2_width (loops at three corners) | 3 | 13.5 | 3.89 to 5.31 |
+| skylark_trio | fault seq_nul_early (seq_bench) | 1 | 0.2 | |
+
+The whole run took 178.9 CPU-minutes against 200, and 33.5 minutes on 8 cores (the
+architecture's 25 minutes on 8 cores is missed by the wall time, since the two
+configurations and the faults run one after the other). The budget has 21 CPU-minutes to
+spare.
 
 ## 7. What is left
 
