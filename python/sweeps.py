@@ -38,10 +38,11 @@ def wait(procs):
     records; what counts is that every run left its figures, which the readers check."""
     for name, proc in procs:
         out, _ = proc.communicate()
+        said = "; ".join(out.strip().splitlines()[-2:])
         if proc.returncode not in (0, 1):
-            raise MeasureError(f"{name} failed: {out.strip().splitlines()[-1] if out.strip() else ''}")
+            raise MeasureError(f"{name} failed: {said}")
         if proc.returncode == 1:
-            print(f"sweeps: {name}: {out.strip().splitlines()[-2] if out.strip() else ''}", file=sys.stderr)
+            print(f"sweeps: {name}: {said}", file=sys.stderr)
 
 
 def read_params(path):
