@@ -67,7 +67,7 @@ module ppp_model;
 
     // ---------------------------------------------------------------- parameter file
     task automatic read_parameters(input string path);
-        int    fd, n, got;
+        int    fd, n;
         string name;
         real   value;
         bit    seen [string];
@@ -76,7 +76,6 @@ module ppp_model;
         while (!$feof(fd)) begin
             n = $fscanf(fd, "%s %f\n", name, value);
             if (n == 2) begin
-                got = 1;
                 case (name)
                     "gm_cm_a":  gm_cm[0] = value;   "gm_cm_b":  gm_cm[1] = value;   "gm_cm_c":  gm_cm[2] = value;
                     "gm_ref_a": gm_ref[0] = value;  "gm_ref_b": gm_ref[1] = value;  "gm_ref_c": gm_ref[2] = value;
