@@ -3,10 +3,11 @@ az_tran: one stage auto-zeroes a 5 mV offset (tran)
 * az_tran.sp  auto-zero residual of one stage through a step
 * ------------------------------------------------------------------------------
 * The stage leaves AMP at 2.00 us and goes through the auto-zero part of a step, then
-* returns to AMP. The residual is the output current difference in AMP over gm, with gm
-* read in the same run from a 1 mV step of Vos at 25 us. The run starts from an operating
-* point with NUL closed, since the AZ loop then defines the DC point (design review F9).
-* It is made twice, at REF (AZF, gates at 1.0 V) and at input CM 0 V (AZI).
+* returns to AMP. The run starts from an operating point with NUL closed, since the AZ
+* loop then defines the DC point (design review F9). It is made twice, at REF (AZF,
+* gates at 1.0 V) and at input CM 0 V (AZI). The residual is the output current
+* difference in AMP over gm, with gm read from the 1 mV step of Vos at 25 us. Every
+* figure is measured by python/az_tran_post.py from the records that the deck writes.
 
 * bench stand-ins for bias and levels
 .param vcmx=1.5 vcmaz=0.8 vref=1.0
@@ -21,20 +22,25 @@ Vcx vcmx 0 {vcmx}
 Vcz vcmaz 0 {vcmaz}
 Vref ref 0 {vref}
 Vfb fb 0 {vref}
-Vinp inp 0 0
-Vinn inn 0 0
 Vxp xp 0 {vcmx}
 Vxn xn 0 {vcmx}
-* Vxp/Vxn hold X1/X2 at 1.5 V, and cmx stands in for ppp_cmfb. The CM current then
-* flows into Vxp and Vxn equally and leaves their difference, the figure read, alone.
-Vcmxs cmx 0 {vdd-1.23}
+* Vxp/Vxn hold X1/X2 at 1.5 V, and cmx stands in for ppp_cmfb. cmx integrates the CM
+* current into Vxp and Vxn, so that none flows in AMP (crossover about 1 MHz). A fixed
+* cmx left 1.1 uA of CM current, which the loads' mismatch turned into up to 92 uV of
+* false residual (four draws at tt). cmx has no DC path and starts from .ic.
+Ccmx cmx 0 10p
+Bcmx 0 cmx I = i(Vxp) + i(Vxn)
+.ic v(cmx)={vdd-1.23}
 
 * offset on gp, 5 mV from 0.3 us and 6 mV from 25 us
 Vos gp gps PWL(0 0 0.2u 0 0.3u 5m 25u 5m 25.1u 6m)
 
 * gate side, AZF or AZI for the whole run
-Vinh in_h 0 0
-Vinhb in_hb 0 {vdd}
+* IN is held closed, because its switches also join mp/mn to X1/X2 behind AMP. With IN
+* open, Vxp and Vxn read about 1e-19 A. INP and INN sit at the case's AZ level, so that
+* IN adds no path of its own at the gates.
+Vinh in_h 0 {vdd}
+Vinhb in_hb 0 0
 Vfbkh fbk_h 0 0
 Vfbkhb fbk_hb 0 {vdd}
 * Vsel is 1 for AZF (REF) and 0 for AZI (CM 0)
@@ -43,6 +49,8 @@ Bazfh azf_h 0 V = v(vdd)*v(sel)
 Bazfhb azf_hb 0 V = v(vdd)*(1-v(sel))
 Bazih azi_h 0 V = v(vdd)*(1-v(sel))
 Bazihb azi_hb 0 V = v(vdd)*v(sel)
+Binp inp 0 V = {vref}*v(sel)
+Binn inn 0 V = {vref}*v(sel)
 
 * output side, 20 ns edges
 * phase   closed (us)
@@ -68,50 +76,33 @@ XI vdd 0 ip in azp azn op on cmi vcmx vcmaz ibni ibpi ppp_int
 .nodeset v(ip)=1.5 v(in)=1.5 v(xi.dyc)={vdd-0.3} v(xi.cmfb)=0.8 v(xi.ex)=0.9 v(xi.fa)={vdd-0.4} v(xi.fb)={vdd-0.4}
 .nodeset v(xi.pbi)={vdd-1.1} v(ibpi)={vdd-1.5} v(xg.pb)={vdd-1.05} v(ibpg)={vdd-1.65} v(xg.lp)={vdd-0.4} v(xg.ln)={vdd-0.4} v(tail)=1.9
 .options reltol=1e-4 abstol=1e-12 vntol=1e-6
-.save v(azp) v(azn) v(op) v(on) v(cmc) vxp#branch vxn#branch
+.save v(azp) v(azn) v(op) v(on) v(gp) v(gps) v(amp_h) v(nul_h) v(sht_h) v(vdd) vxp#branch vxn#branch
 
 .control
 set noaskquit
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
+* A record left by an earlier run in the same folder would pass for this run's, so it
+* is removed before the first analysis.
+shell rm -f az_tran_ref.dat az_tran_cm0.dat
 
 * REF case, then CM 0
 foreach k 1 2
-  set case = ref
+  set record = az_tran_ref.dat
   if $k = 2
-    set case = cm0
+    set record = az_tran_cm0.dat
     alter @Vsel[dc] = 0
   end
   tran 10n 28u 0 20n
 
-* figures
-  let vd = v(azp)-v(azn)
-  let vcm = (v(op)+v(on))/2
-  let vicm = (v(azp)+v(azn))/2
   let idf = vxp#branch - vxn#branch
-  meas tran ioff avg idf from=23u to=25u
-  meas tran ion avg idf from=27u to=28u
-  meas tran vd0 find vd at=3.6u
-  meas tran vdf avg vd from=20.3u to=20.45u
-  meas tran vcmn find vcm at=20.45u
-  meas tran vcmo find vcm at=21.44u
-  meas tran vicmn find vicm at=20.45u
-  meas tran shtmin min vcm from=2.1u to=3.6u
-  meas tran shtmax max vcm from=2.1u to=3.6u
-  let gmm = (ion-ioff)/1m
-  let gm_us = gmm*1e6
-  let vos_uv = ioff/gmm*1e6
-  let band = vd0 + 0.99*(vdf-vd0)
-  meas tran tset when vd=band cross=last
-  let settle_us = (tset-3.6u)*1e6
-  let dvaz_mv = (vdf-vd0)*1e3
-  echo "az_gm_us_$case = $&gm_us"
-  echo "az_residual_uv_$case = $&vos_uv"
-  echo "az_settle_us_$case = $&settle_us"
-  echo "az_dvaz_mv_$case = $&dvaz_mv"
-  echo "az_stage_cm_$case = $&vcmn"
-  echo "az_shtcm_min_$case = $&shtmin"
-  echo "az_shtcm_max_$case = $&shtmax"
-  echo "az_opencm_$case = $&vcmo"
-  echo "az_int_cm_$case = $&vicmn"
+  let vos = v(gp) - v(gps)
+  let vd = v(azp) - v(azn)
+  let vcm = (v(op) + v(on))/2
+  let vicm = (v(azp) + v(azn))/2
+  wrdata $record idf vos vd vcm vicm v(amp_h) v(nul_h) v(sht_h) v(vdd)
   destroy all
 end
 .endc
