@@ -31,6 +31,29 @@ Rsn    sn    INN    1k
 * series injection at the FB tap (FBS = FB + vinj)
 Vinj   FBS   FB     pwl(0 0 {tinj} 0 {tinj+100n} 0.5m {tinj2} 0.5m {tinj2+100n} 0)
 
+* sampling grid around each injection
+* The maximum step is 250 ns, which would alias a ring above 2 MHz into the loop-gain
+* fit. These sources drive nothing: their corners every 50 ns force time points for 3 us
+* around each injection, where the post script looks for a ring before and after it.
+Vgrid1 grid1 0 pwl(0n 0 50n 1 100n 0 150n 1 200n 0 250n 1 300n 0 350n 1
++ 400n 0 450n 1 500n 0 550n 1 600n 0 650n 1 700n 0 750n 1
++ 800n 0 850n 1 900n 0 950n 1 1000n 0 1050n 1 1100n 0 1150n 1
++ 1200n 0 1250n 1 1300n 0 1350n 1 1400n 0 1450n 1 1500n 0 1550n 1
++ 1600n 0 1650n 1 1700n 0 1750n 1 1800n 0 1850n 1 1900n 0 1950n 1
++ 2000n 0 2050n 1 2100n 0 2150n 1 2200n 0 2250n 1 2300n 0 2350n 1
++ 2400n 0 2450n 1 2500n 0 2550n 1 2600n 0 2650n 1 2700n 0 2750n 1
++ 2800n 0 2850n 1 2900n 0 2950n 1 3000n 0) td={tinj-1.5u}
+Rgrid1 grid1 0 1meg
+Vgrid2 grid2 0 pwl(0n 0 50n 1 100n 0 150n 1 200n 0 250n 1 300n 0 350n 1
++ 400n 0 450n 1 500n 0 550n 1 600n 0 650n 1 700n 0 750n 1
++ 800n 0 850n 1 900n 0 950n 1 1000n 0 1050n 1 1100n 0 1150n 1
++ 1200n 0 1250n 1 1300n 0 1350n 1 1400n 0 1450n 1 1500n 0 1550n 1
++ 1600n 0 1650n 1 1700n 0 1750n 1 1800n 0 1850n 1 1900n 0 1950n 1
++ 2000n 0 2050n 1 2100n 0 2150n 1 2200n 0 2250n 1 2300n 0 2350n 1
++ 2400n 0 2450n 1 2500n 0 2550n 1 2600n 0 2650n 1 2700n 0 2750n 1
++ 2800n 0 2850n 1 2900n 0 2950n 1 3000n 0) td={tinj2-1.5u}
+Rgrid2 grid2 0 1meg
+
 * logic
 .include benches/lib/clock.spice
 Vrst   rst0  0      pwl(0 0 2u 0 2.02u {dvdd})

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from ppp_meas import MeasureError, bandwidth_3db, loop_gain_pm, settle_time
+from ppp_meas import MeasureError, bandwidth_3db, loop_gain_pm, ring_amplitude, settle_time
 
 TIMES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "lib",
                      "held_times.spice")
@@ -39,6 +39,9 @@ T_ENTER, T_INJ, T_BW, T_ZERO, T_INJ2 = (_t[n] for n in ("tent", "tinj", "tbw", "
 T_END = T_INJ2 + 60e-6    # the deck's tran ends 60 us after tinj2
 BAND = 80e-6          # 0.01% of the 0.8 V output step
 WIN = 58e-6           # analysis window after each step
+# ring windows inside the deck's 50 ns grid (3 us from 1.5 us before each injection):
+# quiet before the injection, and after its 100 ns edge
+RING_WINDOWS = ((-1.4e-6, -0.1e-6), (0.5e-6, 1.4e-6))
 
 
 def load(path):
@@ -56,6 +59,15 @@ def load(path):
     return data[keep].T
 
 
+def step_size(t, y, t0, gap=1e-6, span=4e-6):
+    """Mean of y over [t0 + gap, t0 + gap + span] less its mean over the same span before."""
+    before = (t > t0 - gap - span) & (t < t0 - gap)
+    after = (t > t0 + gap) & (t < t0 + gap + span)
+    if not (np.any(before) and np.any(after)):
+        raise MeasureError("no samples around the injection step")
+    return float(np.mean(y[after]) - np.mean(y[before]))
+
+
 def measure(t, vo, fb, fbs, vin):
     if t[-1] < T_END - 1e-6:
         raise MeasureError(f"run ends at {t[-1]*1e6:.1f} us, before {T_END*1e6:.0f} us")
@@ -65,6 +77,15 @@ def measure(t, vo, fb, fbs, vin):
     pm40, fu40 = loop_gain_pm(t, fbs, fb, T_INJ - 1e-6, T_INJ + WIN)
     pm0, fu0 = loop_gain_pm(t, fbs, fb, T_INJ2 - 1e-6, T_INJ2 + WIN)
     bw = bandwidth_3db(t, vin, vo, T_BW - 1e-6, T_BW + WIN)
+
+    # A ring above 2 MHz on FB would alias into the loop-gain fits above. It is given as
+    # a share of the injected step, read from the data.
+    inj = abs(step_size(t, fbs - fb, T_INJ))
+    if inj <= 0:
+        raise MeasureError("no injection step at the FB tap")
+    rings = [ring_amplitude(t, fb, t0 + a, t0 + b)
+             for t0 in (T_INJ, T_INJ2) for a, b in RING_WINDOWS]
+    ring, ring_f = max(rings)
     # pm_deg is the lower of the margins at +40 mV and at 0 mV
     return {
         "settle_us": settle * 1e6,
@@ -73,6 +94,8 @@ def measure(t, vo, fb, fbs, vin):
         "pm_deg": min(pm40, pm0),
         "ugf_khz": max(fu40, fu0) / 1e3,
         "bw_khz": bw / 1e3,
+        "ring_pct": 100 * ring / inj,
+        "ring_mhz": ring_f / 1e6,
     }
 
 

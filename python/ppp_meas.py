@@ -191,3 +191,41 @@ def bandwidth_3db(t, vin, vout, t0, t1):
     target = 1.0 / math.sqrt(2.0)
     w = (a - target) / (a - b)
     return float(f[i - 1] + w * (f[i] - f[i - 1]))
+
+
+def ring_amplitude(t, y, t0, t1, fmin=2e6, max_gap=60e-9):
+    """Peak (same unit as y) and frequency (Hz) of y's content above fmin on [t0, t1].
+
+    The smooth part is a fifth-order fit over the window, which follows a loop response
+    whose crossover lies far below fmin; what is left, above fmin, is the ring, and its
+    peak is read over the middle 80% of the window, away from the fit's ends. The window
+    must be
+    sampled at least every max_gap, or a ring above the sampling's Nyquist frequency
+    would alias and the measurement raises MeasureError.
+    """
+    t, y = _clean(t, y)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError("window outside the data")
+    inside = np.nonzero((t >= t0) & (t <= t1))[0]
+    if inside.size < 2:
+        raise MeasureError("no samples in the ring window")
+    span = t[max(inside[0] - 1, 0):inside[-1] + 2]
+    gap = float(np.max(np.diff(span)))
+    if gap > max_gap:
+        raise MeasureError(f"ring window sampled every {gap*1e9:.0f} ns, coarser than "
+                           f"{max_gap*1e9:.0f} ns")
+
+    # uniform resampling, smooth part removed
+    n = int(round((t1 - t0) / 5e-9)) + 1
+    tu = np.linspace(t0, t1, n)
+    yu = np.interp(tu, t, y)
+    x = (tu - t0) / (t1 - t0)
+    rest = yu - np.polyval(np.polyfit(x, yu, 5), x)
+
+    # only what lies above fmin
+    spec = np.fft.rfft(rest)
+    f = np.fft.rfftfreq(n, tu[1] - tu[0])
+    spec[f < fmin] = 0.0
+    ring = np.fft.irfft(spec, n)[n // 10:n - n // 10]
+    peak = int(np.argmax(np.abs(spec)))
+    return float(np.max(np.abs(ring))), float(f[peak])

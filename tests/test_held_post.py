@@ -113,3 +113,48 @@ def test_read_times_scales_and_fails(tmp_path):
         hp.read_times(str(path))
     with pytest.raises(hp.MeasureError, match="no event-time file"):
         hp.read_times(str(tmp_path / "none.spice"))
+
+
+def _add_ring(t, y, t0, amp, freq=7.2e6):
+    sel = (t >= t0 - 1.5e-6) & (t <= t0 + 1.5e-6)
+    y[sel] += amp * np.sin(2 * math.pi * freq * (t[sel] - t0))
+
+
+@pytest.mark.parametrize("a40,a0", [(12e-6, 3e-6), (3e-6, 12e-6)])
+def test_ring_is_the_larger_of_the_windows(a40, a0):
+    t, vo, fb, fbs, vin = synthetic_run()
+    for t0, amp in ((hp.T_INJ, a40), (hp.T_INJ2, a0)):
+        _add_ring(t, fb, t0, amp)
+        _add_ring(t, fbs, t0, amp)
+    res = hp.measure(t, vo, fb, fbs, vin)
+    # 12 uV against the 0.5 mV injection
+    assert res["ring_pct"] == pytest.approx(2.4, rel=0.2)
+    assert res["ring_mhz"] == pytest.approx(7.2, rel=0.15)
+
+
+def test_ring_on_out_alone_is_not_counted():
+    t, vo, fb, fbs, vin = synthetic_run()
+    _add_ring(t, vo, hp.T_INJ, 50e-6)
+    assert hp.measure(t, vo, fb, fbs, vin)["ring_pct"] < 0.05
+
+
+def test_ring_of_a_clean_run_is_small():
+    assert hp.measure(*synthetic_run())["ring_pct"] < 0.05
+
+
+def test_ring_refuses_a_run_without_the_grid():
+    # 250 ns points, as the deck gives without its grid sources
+    t, vo, fb, fbs, vin = synthetic_run()
+    keep = np.zeros(t.size, dtype=bool)
+    keep[::50] = True
+    with pytest.raises(MeasureError, match="coarser"):
+        hp.measure(t[keep], vo[keep], fb[keep], fbs[keep], vin[keep])
+
+
+def test_step_size_known_and_refused():
+    t = np.arange(0.0, 20e-6, 10e-9)
+    y = np.where(t >= 10e-6, 0.5e-3, 0.0)
+    assert hp.step_size(t, y, 10e-6) == pytest.approx(0.5e-3, rel=1e-6)
+    assert hp.step_size(t, -y, 10e-6) == pytest.approx(-0.5e-3, rel=1e-6)
+    with pytest.raises(MeasureError):
+        hp.step_size(t, y, 30e-6)

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from ppp_meas import (MeasureError, bandwidth_3db, dem_line, loop_gain_pm, read_figures,
-                      settle_time)
+                      ring_amplitude, settle_time)
 
 
 # ------------------------------------------------------------------------------
@@ -197,3 +197,50 @@ def test_bandwidth_refuses_no_step():
     t = np.linspace(0, 1e-4, 1001)
     with pytest.raises(MeasureError):
         bandwidth_3db(t, np.zeros_like(t), np.zeros_like(t), 0.0, 1e-4)
+
+
+# ------------------------------------------------------------------------------
+# ring_amplitude
+# ------------------------------------------------------------------------------
+
+def _step_with_ring(dt, amp, freq, tau=1.6e-6):
+    t = np.arange(0.0, 4e-6, dt)
+    y = 5e-3 * (1.0 - np.exp(-t / tau)) + amp * np.sin(2 * math.pi * freq * t)
+    return t, y
+
+
+@pytest.mark.parametrize("amp, freq", [(10e-6, 7.2e6), (20e-6, 7.2e6), (10e-6, 3e6),
+                                       (4e-6, 9e6)])
+def test_ring_amplitude_known(amp, freq):
+    t, y = _step_with_ring(12.5e-9, amp, freq)
+    peak, f = ring_amplitude(t, y, 0.5e-6, 1.5e-6)
+    assert peak == pytest.approx(amp, rel=0.2)
+    assert f == pytest.approx(freq, rel=0.15)
+
+
+def test_ring_amplitude_smooth_response_reads_small():
+    t, y = _step_with_ring(12.5e-9, 0.0, 1e6)
+    peak, _ = ring_amplitude(t, y, 0.5e-6, 1.5e-6)
+    assert peak < 0.05e-6
+
+
+def test_ring_amplitude_below_fmin_not_counted():
+    t, y = _step_with_ring(12.5e-9, 10e-6, 0.5e6)
+    peak, _ = ring_amplitude(t, y, 0.5e-6, 1.5e-6)
+    assert peak < 2e-6
+
+
+def test_ring_amplitude_refuses_coarse_sampling():
+    # the held run's 250 ns step would alias a 7.2 MHz ring
+    t, y = _step_with_ring(250e-9, 10e-6, 7.2e6)
+    with pytest.raises(MeasureError):
+        ring_amplitude(t, y, 0.5e-6, 1.5e-6)
+
+
+def test_ring_amplitude_refuses_window_outside_and_garbled():
+    t, y = _step_with_ring(12.5e-9, 10e-6, 7.2e6)
+    with pytest.raises(MeasureError):
+        ring_amplitude(t, y, 3.5e-6, 5e-6)
+    y[40] = float("nan")
+    with pytest.raises(MeasureError):
+        ring_amplitude(t, y, 0.5e-6, 1.5e-6)
