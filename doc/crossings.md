@@ -58,6 +58,8 @@ All are on the schematic.
 | ppp_div | out_loop | both | closed-loop gain 20.000 dB (ratio 10) at both crossings | met: ratio 1 to 9 (Ru itself is printed by no bench) | the two out_loop runs above |
 | ppp_sw, ppp_int (auto-zero loop) | az_ac | x_ss_cold | UGF 224.9 kHz, PM 83.2 deg, A_int 64.7 dB (work tree) and 225.2 kHz, 83.3 deg, 64.7 dB (committed) | **missed**: A_int >= 70 dB. Met: UGF >= 80 kHz, PM >= 50 deg | `signoff sim benches/blocks/core.toml az_ac --corner x_ss_cold -j 1 --out build/sim/cross_az_ac_xss`, 05:39, and `signoff sim build/sim/time_frozen/core_head.toml az_ac --corner x_ss_cold -j 1 --out build/sim/cross_az_ac_head_xss`, 05:44 |
 | ppp_sw, ppp_int (auto-zero loop) | az_ac | x_ff_hot | UGF 112.7 kHz, PM 82.5 deg, A_int 74.1 dB (work tree) and 112.9 kHz, 82.6 deg, 74.1 dB (committed) | met: A_int >= 70 dB, PM >= 50 deg | `signoff sim benches/blocks/core.toml az_ac --corner x_ff_hot -j 1 --out build/sim/cross_az_ac_xff`, 05:40, and `signoff sim build/sim/time_frozen/core_head.toml az_ac --corner x_ff_hot -j 1 --out build/sim/cross_az_ac_head_xff`, 05:44 |
+| ppp_gm, ppp_sw, ppp_int (auto-zero residual) | az_tran | x_ss_cold | gm 156.7 uS, residual -0.031 uV at REF and -0.034 uV at CM 0, difference 0.003 uV, 5.02 mV nulled, settled in 2.0 us (bench of commit afd10ed, nominal devices) | met: residual <= 20 uV, its difference between the two AZ common modes <= 5 uV | `signoff sim benches/blocks/core.toml az_tran --corner x_ss_cold -j 1 --out build/sim/aztran_x_ss_cold`, 20:19 |
+| ppp_gm, ppp_sw, ppp_int (auto-zero residual) | az_tran | x_ff_hot | gm 94.2 uS, residual +0.001 uV at REF and +0.001 uV at CM 0, difference 0.0004 uV, settled in 5.4 us (the same bench) | met: as above | `signoff sim benches/blocks/core.toml az_tran --corner x_ff_hot -j 1 --out build/sim/aztran_x_ff_hot`, 20:19 |
 | ppp_gm | gm_dc | x_ss_cold | committed: gm 157.5 uS, gm change +0.165% at the CM top (3.7 V) and -0.008% at CM 0, A_fc 88.3 dB, gm_aux 7.66 uS, aux tail 3.44 uA, nulling range 20.9 mV, stage 29.6 uA | **missed**: gm change <= 0.03% (CM top). Met: A_fc, gm_aux, aux tail, range, current | `signoff sim build/sim/time_frozen/core_head.toml gm_dc --corner x_ss_cold -j 1 --out build/sim/cross_gm_dc_head2_xss`, 05:46 |
 | ppp_gm | gm_dc | x_ss_cold | work tree: no figures. The operating point failed (gmin and source stepping) and the transient operating point had not finished after 17 minutes, when the run was stopped. An earlier run of this case (build/sim/gain_gm1_x_ss_cold, 05:31) stopped the same way | **failed**: not measured | `signoff sim benches/blocks/core.toml gm_dc --corner x_ss_cold -j 1 --out build/sim/cross_gm_dc2_xss`, 05:46 (deck of 05:44:16), and before it `--out build/sim/cross_gm_dc_xss`, 05:39 (deck as at 05:39), stopped after 7 minutes |
 | ppp_gm | gm_dc | x_ff_hot | committed: gm 94.4 uS, gm change -0.105% at CM 0 and +0.004% at the CM top (1.2 V), A_fc 90.6 dB, gm_aux 4.82 uS, nulling range 24.2 mV, stage 29.5 uA | **missed**: gm change <= 0.03% (CM 0). Met: the rest | `signoff sim build/sim/time_frozen/core_head.toml gm_dc --corner x_ff_hot -j 1 --out build/sim/cross_gm_dc_head2_xff`, 05:46 |
@@ -84,8 +86,8 @@ of 21b0112, before the time cuts ("Bench times", section 3).
 
 ## 5. Misses
 
-Three budgets are missed at a crossing, and one bench could not run. None of them is a
-locked row, and the fixes named below are proposals.
+Three budgets are missed at a crossing. None of them is a locked row, and the fixes
+named below are proposals.
 
 - A_int at x_ss_cold. The integrator's DC gain falls with the supply, not with the
   crossing. It is 79.8 dB at ss_cold (3.0 V), 74.1 at x_ff_hot (3.0 V), 72.1 at tt
@@ -94,8 +96,8 @@ locked row, and the fixes named below are proposals.
   is thus missed at the locked ff_hot as well. The trend points at the output resistance
   of ppp_int's devices at the higher drain voltage, which was not checked device by
   device. A cascode, or a limit on their drain voltage as in the bias bank, would be the
-  fix to try. The auto-zero residual that the lower A_int leaves is not measured here,
-  because az_tran reads no current even at tt (section 6).
+  fix to try. With A_int at 64.7 dB, az_tran at x_ss_cold leaves a residual of
+  -0.031 uV with nominal devices (section 3).
 - The gm change with CM in the committed ppp_gm is +0.165% at the CM top at x_ss_cold,
   where the tail sits at 4.77 V, and -0.105% at CM 0 at x_ff_hot. These are the gain row's
   known causes, listed in signoff/pending. The work-tree version meets the budget at
@@ -114,8 +116,10 @@ margin.
 
 ## 6. Not covered
 
-- az_tran, the auto-zero residual bench, reads no load current at any corner (about
-  1e-19 A, so gm reads 1e-9 uS) on the committed and on the work-tree netlists, at tt as
-  well (build/sim/time_az_tran_head_tt). Its residuals are therefore not figures, and
-  ppp_sw's charge matching is not shown at the crossings.
+- az_tran ran at the crossings with nominal devices only, because the block
+  configuration draws no mismatch. Its residuals there show the bench's floor on a
+  symmetric schematic, not ppp_sw's charge matching under mismatch. Four mismatch draws
+  made by hand at tt, on copies of the run deck in a separate clone of the repository,
+  gave at most 0.23 uV. Until commit afd10ed the bench held IN and FBK open,
+  so the stage's outputs never reached the loads and it read about 1e-19 A.
 - Nothing was run on the extracted core.
