@@ -13,6 +13,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from ppp_meas import MeasureError, dem_line, read_figures
 from ppp_solver import ReadingError, solve
@@ -201,14 +202,14 @@ def gm_deck(header, netlist, order, dvdd, az):
     return "\n".join(lines + control(body))
 
 
-def held_deck(header, netlist, order, dvdd, az):
-    """The six held states as DC circuits: loop closed, nulling inputs held."""
+def held_deck(header, netlist, order, dvdd, az, steps=range(1, 7)):
+    """Held states as DC circuits: loop closed, nulling inputs held."""
     lines = deck_head("held states", header, netlist, order, phase_levels(role_config(state_roles(1, True))))
     lines += ["* loop-gain injection in series at the FB tap, and a current into OUT",
               "Vinj FBS FB dc 0 ac 0", "Iout 0 OUT dc 0 ac 0", ""]
     lines += aux_sources(az) + [""]
     body = []
-    for step in range(1, 7):
+    for step in steps:
         roles = state_roles(step, True)
         body += [alter_phases(phase_levels(role_config(roles)), dvdd)]
         for k, s in enumerate(STAGES):
@@ -273,8 +274,14 @@ def rotating_deck(header, netlist, folder, dem_path=os.path.join(ROOT, "benches"
 AZ_NAMES = [f"az{p}_{w}_{s}" for p in "pn" for w in ("ref", "cm") for s in STAGES]
 GM_NAMES = [f"{q}_{r}_{s}_{u}" for s in STAGES for r in ("input", "feedback")
             for q, u in (("g", "s"), ("i0", "a"))] + [f"cg_{s}_f" for s in STAGES]
-HELD_NAMES = [f"{q}_{n}{u}" for n in range(1, 7)
-              for q, u in (("gain_out", ""), ("gain_fb", ""), ("loop", ""), ("loop_100k", ""), ("cout", "_f"))]
+
+
+def held_names(steps):
+    return [f"{q}_{n}{u}" for n in steps
+            for q, u in (("gain_out", ""), ("gain_fb", ""), ("loop", ""), ("loop_100k", ""), ("cout", "_f"))]
+
+
+HELD_SPLIT = ((1, 2), (3, 4), (5, 6))
 
 
 def spice(folder, name, text, timeout):
@@ -372,19 +379,28 @@ def main(env=os.environ):
         dvdd = header_param(header, "dvdd")
         order = buffer_order()
 
-        # block runs: auto-zero points, stage transconductances, held states at DC
-        az = read_figures(spice(folder, "blocks_az", az_deck(header, netlist, order, dvdd), 1200),
-                          AZ_NAMES + ["probe_delvto_v"])
-        gm = read_figures(spice(folder, "blocks_gm", gm_deck(header, netlist, order, dvdd, az), 1200), GM_NAMES)
-        held = read_figures(spice(folder, "blocks_held", held_deck(header, netlist, order, dvdd, az), 1200),
-                            HELD_NAMES)
+        # The decks run side by side, one ngspice thread each. The rotating run needs
+        # nothing from the others, and the held-state operating points (a cold start for
+        # every .ac) are split over three decks.
+        with ThreadPoolExecutor(max_workers=2 + len(HELD_SPLIT)) as pool:
+            rotating = pool.submit(spice, folder, "rotating", rotating_deck(header, netlist, folder), 1800)
+
+            # block runs: auto-zero points, stage transconductances, held states at DC
+            az = read_figures(spice(folder, "blocks_az", az_deck(header, netlist, order, dvdd), 1200),
+                              AZ_NAMES + ["probe_delvto_v"])
+            stages = pool.submit(spice, folder, "blocks_gm", gm_deck(header, netlist, order, dvdd, az), 1200)
+            states = [(steps, pool.submit(spice, folder, "blocks_held_" + "".join(map(str, steps)),
+                                          held_deck(header, netlist, order, dvdd, az, steps), 1200))
+                      for steps in HELD_SPLIT]
+            gm = read_figures(stages.result(), GM_NAMES)
+            held = {}
+            for steps, job in states:
+                held.update(read_figures(job.result(), held_names(steps)))
+            rot = read_figures(rotating.result(),
+                               ["fbp_v", "fbn_v", "outp_v", "outn_v", "vin_v", "probe_delvto_v"])
 
         # the model
         model = read_figures(run_model(folder, model_parameters(az, gm, held)), MODEL_NAMES)
-
-        # the rotating run, the dem deck on the same netlist and seed
-        rot = read_figures(spice(folder, "rotating", rotating_deck(header, netlist, folder), 1800),
-                           ["fbp_v", "fbn_v", "outp_v", "outn_v", "vin_v", "probe_delvto_v"])
         line = dem_line(rot["fbp_v"], rot["fbn_v"], rot["outp_v"], rot["outn_v"], rot["vin_v"])
     except (MeasureError, OSError, subprocess.SubprocessError) as exc:
         print(f"model_bench: {exc}", file=sys.stderr)
