@@ -196,3 +196,24 @@ output current had only 1 GOhm to flow into and drove their outputs to the rails
 those stages short their outputs (SHT) in the held-input decks, as the sequencer does
 before NUL. The operating points then converge by gmin stepping, and each stage's
 residual output current reads below 10 pA.
+
+## az_tran: the stage's current never reached the loads
+Seen in every az_tran run since the feedback role was crossed: the loads read about
+1e-19 A and gm about 1e-9 uS at every corner, so the residuals meant nothing. Cause: the
+bench held IN and FBK open, and behind AMP ppp_sw reaches X1/X2 only through one of them,
+so mp/mn floated. Once IN was closed, a fixed level on cmx left 1.1 uA of CM current in
+the loads, and their mismatch turned it into false residuals of up to 92 uV in four draws
+at tt. Fix: IN is closed for the whole run with INP and INN at the case's auto-zero level,
+and cmx integrates the loads' CM current. The bench now reads gm 124.0 uS at tt and
+residuals below 0.04 uV with nominal devices (build/sim/aztran_tt in a separate clone, and
+build/sim/aztran_x_ss_cold, _x_ff_hot).
+
+## held: a ring above 2 MHz aliased into the loop-gain fit
+Seen with the gain row's third attempt: a 7.2 MHz ring read as 1.8 MHz through held's
+250 ns maximum step, and the fit gave a phase margin of -170 deg. The bench could not
+tell such a ring from a loss of margin. Fix: two sources that drive nothing place a time
+point every 50 ns for 3 us around each injection, and the post script reads what lies
+above 2 MHz on FB there (project row held_ring). Its first runs found a decaying
+component near 8.4 MHz at ff_hot on the extracted core (0.21 to 0.38% of the injection,
+build/sim/ring6_ff), below the row's 1%. It is absent on the schematic core and with Gear
+integration, and its loop is not yet found (signoff/pending, loops_coverage).
