@@ -157,8 +157,9 @@ Iobp o_ibp 0 2.5u
 * ==============================================================================
 * Auto-zero loops of one stage
 * ==============================================================================
-* The AZ loop (NUL closed), the stage-CM loop in NUL, SHT and open, and the integrator's
-* output-CM loop in NUL, on ppp_gm, ppp_sw and ppp_int as in the az_loops block bench.
+* The AZ loop (NUL closed), the stage-CM loop in NUL, SHT and open, the integrator's
+* output-CM loop in NUL, the two fold boosters, and the integrator's own loop through C_AZ
+* while it holds (SHT), on ppp_gm, ppp_sw and ppp_int as in the az_loops block bench.
 
 * bench stand-ins for bias and levels
 .param vcmx=1.5 vcmaz=0.8 vref=1.0
@@ -235,6 +236,13 @@ Icmi 0 cmi dc 0 ac 0
 Iazp 0 azp dc 0 ac 0
 Iazn 0 azn dc 0 ac 0
 Icmf 0 xi.cmfb dc 0 ac 0
+* fold boosters and the integrator's loop through C_AZ, by the same two runs
+Ifp 0 xg.fp dc 0 ac 0
+Igbp 0 xg.gbp dc 0 ac 0
+Ifn 0 xg.fn dc 0 ac 0
+Igbn 0 xg.gbn dc 0 ac 0
+Iip 0 ip dc 0 ac 0
+Iin 0 in dc 0 ac 0
 
 * starting point
 .nodeset v(xg.fp)=0.25 v(xg.fn)=0.25 v(xg.gbp)=1.1 v(xg.gbn)=1.1 v(op)=1.5 v(on)=1.5 v(azp)=0.8 v(azn)=0.8 v(cmc)={vdd-1.25} v(cmi)={vdd-1.25}
@@ -368,6 +376,29 @@ echo "pm_intcm_deg = $&pm_intcm_deg"
 echo "pm_deg = $&pm_intcm_deg"
 alter @Icmf[acmag] = 0
 
+* fold boosters, broken at the cascode gates gbp and gbn
+foreach side p n
+  alter @If{$side}[acmag] = 1
+  ac dec 20 1 1g
+  let h1 = v(xg.gb{$side})/v(xg.f{$side})
+  set pa = $curplot
+  alter @If{$side}[acmag] = 0
+  alter @Igb{$side}[acmag] = 1
+  ac dec 20 1 1g
+  let h2 = v(xg.f{$side})/v(xg.gb{$side})
+  let t = -{$pa}.h1*h2
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac ugf when tdb=0
+  meas ac phu find tph at=ugf
+  let ugf_k = ugf/1e3
+  let pm_d = 180 + phu
+  echo "ugf_boost{$side}_khz = $&ugf_k"
+  echo "pm_boost{$side}_deg = $&pm_d"
+  echo "pm_deg = $&pm_d"
+  alter @Igb{$side}[acmag] = 0
+end
+
 * stage CM loop in SHT and open, aux gates held
 alter @Vhp[dc] = $vazpv
 alter @Vhn[dc] = $vaznv
@@ -420,6 +451,37 @@ foreach k 1 2
   echo "$nmp = $&pm_d"
   echo "pm_deg = $&pm_d"
   alter @Icmi[acmag] = 0
+
+  * the integrator holding (NUL open), differential, broken at its input gates
+  if $k = 1
+    alter @Iazp[acmag] = 1
+    alter @Iazn[acmag] = 1
+    alter @Iazn[acphase] = 180
+    ac dec 20 1 1g
+    let h1 = (v(ip)-v(in))/(v(azp)-v(azn))
+    set pa = $curplot
+    alter @Iazp[acmag] = 0
+    alter @Iazn[acmag] = 0
+    alter @Iazn[acphase] = 0
+    alter @Iip[acmag] = 1
+    alter @Iin[acmag] = 1
+    alter @Iin[acphase] = 180
+    ac dec 20 1 1g
+    let h2 = (v(azp)-v(azn))/(v(ip)-v(in))
+    let t = -{$pa}.h1*h2
+    let tdb = db(t)
+    let tph = 180/pi*cph(t)
+    meas ac ugf when tdb=0
+    meas ac phu find tph at=ugf
+    let ugf_k = ugf/1e3
+    let pm_d = 180 + phu
+    echo "ugf_inthold_khz = $&ugf_k"
+    echo "pm_inthold_deg = $&pm_d"
+    echo "pm_deg = $&pm_d"
+    alter @Iip[acmag] = 0
+    alter @Iin[acmag] = 0
+    alter @Iin[acphase] = 0
+  end
 end
 .endc
 .end

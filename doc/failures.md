@@ -217,3 +217,13 @@ above 2 MHz on FB there (project row held_ring). Its first runs found a decaying
 component near 8.4 MHz at ff_hot on the extracted core (0.21 to 0.38% of the injection,
 build/sim/ring6_ff), below the row's 1%. It is absent on the schematic core and with Gear
 integration, and its loop is not yet found (signoff/pending, loops_coverage).
+
+## ppp_int: the holding integrator followed itself at 22 MHz
+Seen when the loops bench first measured the integrator's own loop (tt, single-stage
+assembly): with NUL open the OTA drives its own inputs through C_AZ and carries almost
+nothing else on its outputs, so that loop crossed at 22.5 MHz with 3.7 deg of margin. No
+bench had measured it, because the auto-zero loop is only closed with NUL. Fix: about
+5 pF across the integrator's outputs (one 50 x 50 um capacitor). The loop now crosses
+near 0.6 MHz with 67.9 deg at tt, ff_hot, ss_cold and the x_ss_cold crossing, and the
+auto-zero loop keeps 67 to 76 deg (build/sim/intx_d5_*). Its own output capacitors of
+3, 6 and 10 pF a side gave 48, 60 and 68 deg (build/sim/intx_c3, c6, c10).
