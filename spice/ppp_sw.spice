@@ -31,6 +31,14 @@ XPAIP gp azi_hb inn VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0
 XNAIN gn azi_h inn VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPAIN gn azi_hb inn VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* leakage balance on inp, held off
+* At 125 C each off NMOS on the gate side leaks about 0.5 nA from a gate at REF or FB
+* into the input it faces, and inn faces 8 to 9 of them against 3 to 4 on inp. Three
+* more from gn, never from gp, so that FB is not loaded, balance the DEM-cycle average.
+XNLB1 gn VSS inp VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNLB2 gn VSS inp VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNLB3 gn VSS inp VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * AZF, both gates to ref
 XNAFP gp azf_h ref VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPAFP gp azf_hb ref VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
