@@ -104,9 +104,8 @@ set sw_devices {
     {XNAIN   n    2     0.5  1   {gn   azi_h  inn  VSS}   gate_n}
     {XNFBN   n    2     0.5  1   {gn   fbk_h  ref  VSS}   gate_n}
     {XNINN   n    2     0.5  1   {gn   in_h   inn  VSS}   gate_n}
-    {XNLB1   n    2     0.5  1   {gn   VSS    inp  VSS}   gate_n}
-    {XNLB2   n    2     0.5  1   {gn   VSS    inp  VSS}   gate_n}
-    {XNLB3   n    2     0.5  1   {gn   VSS    inp  VSS}   gate_n}
+    {XNLB1   n    2     0.5  1   {ref  VSS    inp  VSS}   gate_n}
+    {XNLB2   n    2     0.5  1   {ref  VSS    inp  VSS}   gate_n}
 
     {XPINP   p    2     0.5  1   {gp   in_hb  inp  VDD}   gate_p}
     {XPFBP   p    2     0.5  1   {gp   fbk_hb fb   VDD}   gate_p}

@@ -33,11 +33,10 @@ XPAIN gn azi_hb inn VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0
 
 * leakage balance on inp, held off
 * At 125 C each off NMOS on the gate side leaks about 0.5 nA from a gate at REF or FB
-* into the input it faces, and inn faces 8 to 9 of them against 3 to 4 on inp. Three
-* more from gn, never from gp, so that FB is not loaded, balance the DEM-cycle average.
-XNLB1 gn VSS inp VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNLB2 gn VSS inp VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNLB3 gn VSS inp VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* into the input it faces. Over a DEM cycle inn faces five more of them than inp, so
+* two a stage from ref give inp about the same. They touch neither gate nor FB.
+XNLB1 ref VSS inp VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNLB2 ref VSS inp VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * AZF, both gates to ref
 XNAFP gp azf_h ref VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

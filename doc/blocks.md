@@ -53,7 +53,7 @@ The leaves' ports and the sense of each are given in the next table.
 | cell | ports | sense |
 |---|---|---|
 | ppp_gm | VDD VSS gp gn tail op on cmc azp azn ibn ibp | v(gp)-v(gn) up: v(op)-v(on) up (current into op). v(azp)-v(azn) up: v(op)-v(on) up. cmc up: CM of op/on down. tail: the input pair's common source and n-well, fed 12 uA by ppp_bias. |
-| ppp_sw | VDD VSS inp inn fb ref gp gn op on xp xn ip in cmc cmx cmi, then in_h in_hb fbk_h fbk_hb azi_h azi_hb azf_h azf_hb amp_h amp_hb sht_h sht_hb nul_h nul_hb | IN: gp-inp, gn-inn. FBK: gp-fb, gn-ref. AZI: gp-inn, gn-inn. AZF: gp-ref, gn-ref. AMP: op-mp, on-mn, cmc-cmx; then IN: mp-xp, mn-xn (straight), FBK: mp-xn, mn-xp (crossed). not AMP: cmc-cmi. SHT: op-on. NUL: op-ip, on-in. |
+| ppp_sw | VDD VSS inp inn fb ref gp gn op on xp xn ip in cmc cmx cmi, then in_h in_hb fbk_h fbk_hb azi_h azi_hb azf_h azf_hb amp_h amp_hb sht_h sht_hb nul_h nul_hb | IN: gp-inp, gn-inn. FBK: gp-fb, gn-ref. AZI: gp-inn, gn-inn. AZF: gp-ref, gn-ref. AMP: op-mp, on-mn, cmc-cmx; then IN: mp-xp, mn-xn (straight), FBK: mp-xn, mn-xp (crossed). not AMP: cmc-cmi. SHT: op-on. NUL: op-ip, on-in. Always off: two NMOS ref-inp (leakage balance). |
 | ppp_int | VDD VSS ip in azp azn sop son cmi vcmx vcmaz ibn ibp | Miller integrator: current into ip drives azp down, into in drives azn down; output CM held at vcmaz. CM sense of sop/son (the stage's op/on) drives cmi so that their CM sits at vcmx (CM high: cmi up). |
 | ppp_cmfb | VDD VSS xp xn vcmx cmx ibn ibp | CM of xp/xn above vcmx: cmx up. Drives the cmc of the two working stages. |
 | ppp_out | VDD VSS xp xn out pho_h pho_hb phd_h phd_hb ibn ibp | PHO: its inputs (the Miller nodes) to xp/xn; PHD: xp-xn. v(xp)-v(xn) up: OUT up. |

@@ -227,3 +227,90 @@ bench had measured it, because the auto-zero loop is only closed with NUL. Fix: 
 near 0.6 MHz with 67.9 deg at tt, ff_hot, ss_cold and the x_ss_cold crossing, and the
 auto-zero loop keeps 67 to 76 deg (build/sim/intx_d5_*). Its own output capacitors of
 3, 6 and 10 pF a side gave 48, 60 and 68 deg (build/sim/intx_c3, c6, c10).
+
+## ppp_sw: INP and INN drew different currents at ff_hot
+Seen in the CI run's dem figures (extracted core, cmtop 0): at ff_hot INP drew -10.6 nA
+and INN -20.3 nA over the +40 mV cycle, 9.7 nA apart, where the 1 kOhm sources allow
+3 nA (3 uV of offset). The bench measures the +40 mV cycle only, so the difference was
+also taken over the -40 mV cycle in copies of the dem deck (same netlist and seed, with
+the raw currents written out): the half-sum of the two differences is the part that
+acts as an offset, the half-difference the part that follows the input and acts as a
+gain error. `python/iin_split.py` divides each cycle into the edges of the boundary
+(h0 to h7) and the quiet rest of the step (h8 to h63). The split at ff_hot, cmtop 0, on
+the extracted core is given below, in nA of INP minus INN.
+
+| cause | +40 mV | -40 mV | constant | signal |
+|---|---|---|---|---|
+| quiet current, h8 to h63 | +5.81 | -0.29 | +2.76 | +3.05 |
+| gate CM move as a stage enters AZI through IN (even h0 to h4) | +0.67 | +0.71 | +0.69 | -0.02 |
+| AZI closes (even h5 to h7) | +1.24 | +0.21 | +0.73 | +0.51 |
+| AZI and IN open, IN closes as a stage leaves AZI (odd h0 to h7) | +1.97 | -2.76 | -0.40 | +2.37 |
+| total | +9.69 | -2.13 | +3.78 | +5.91 |
+
+Of the 9.7 nA, 5.9 nA follow the input (about -0.015% of gain) and 3.8 nA are an offset.
+The causes are these.
+
+- Quiet current. Off NMOS switches on the gate side (gate at VSS) leak from a gate held
+  at REF or FB, about 1 V, into the input at 0 V: 0.50 nA each at ff, 125 C (0.74 nA with
+  the input at -20 mV, 0.34 nA at +20 mV), from an operating point of one w=2 l=0.5
+  device. INN faces 8 such switches in steps 1, 3 and 5 and 9 in steps 2, 4 and 6 (its IN
+  switches on the stages that are not at the input, both AZI switches of the stages
+  that are not in AZI, the input stage's FBK and AZF switches on gn, and in the even steps
+  the AZI stage's four FBK and AZF switches), and INP faces 4 and 3. At -20 mV these
+  counts give 5.9 and 6.7 nA on INN, against 6.25 and 7.28 nA measured (the rest flows
+  from INP through the off switches between the inputs). At tt the quiet part is
+  0.06 nA. Junction leakage is 16 pA a device at 125 C and plays no part.
+- Gate CM move. With the schematic core this part is 0.0 nA, so F5 holds: INP and INN
+  share the stage's CM charge. In the drawn core gn couples 11.9 fF to INP and 8.5 fF to
+  cmx, where gp couples 2.3 fF to INP, and INN supplies about 29 fC more a stage and cycle
+  (+0.69 nA at cmtop 0, -1.9 nA at ff_hot cmtop 1, where the gates move up by 2.7 V).
+- AZI closing. The channels of both AZI switches form from INN (about 14 fC each), 29 fC
+  a stage and cycle. Part of the gp switch's charge goes back by way of gp to INP when
+  the stage leaves AZI, which is the -0.40 nA of the odd boundaries.
+- The input-dependent part is the gate charge of the pair's differential capacitance
+  (about 1.2 pF) as gp moves between INN and INP, and the leakage above.
+
+The same leakage also loads FB. At ff_hot, cmtop 0, the OUT-based offset exceeds the
+FB-based one by 16.9 uV, that is 1.9 nA out of the tap through the divider's 9 kOhm: the
+feedback stage's gp sees its IN and AZI switches to the inputs, and the FBK switches of
+the other stages lead from FB to gates at INP or INN. It is the largest offset term at
+ff_hot (1.7 uV at tt), and the input-current offset of -3.8 uV hid part of it.
+
+Fix: two NMOS a stage from ref to inp, held off (gate at VSS), give INP the leakage that
+INN draws from the gates on average over the cycle (6 devices against 5 missing). They
+touch neither gp, gn nor FB, so the gate charge and the FB loading stay as they were.
+The core is drawn again from the device table (two more devices in each stage's gate_n
+row, same core size), with Magic DRC clean and LVS matched (`signoff run
+signoff/ppp_core.toml --only drc,lvs`) and the control coupling unchanged at 0.045 fF.
+No change to the sequencer is needed. The dem figures of the extracted core before and
+after the fix follow (samples 0).
+
+| corner, cmtop | offset_uv | gain_err_pct | iinp / iinn at +40 mV (nA) | iinp / iinn at -40 mV (nA) | constant part (nA) |
+|---|---|---|---|---|---|
+| ff_hot, 0, before | +12.73 | +0.1168 | -10.61 / -20.31 | -15.02 / -12.89 | +3.78 |
+| ff_hot, 0, after | +15.83 | +0.1139 | -12.63 / -20.31 | -19.37 / -12.93 | +0.62 |
+| tt, 0, before | -0.50 | -0.0081 | -9.25 / -13.26 | -11.63 / -10.02 | +1.20 |
+| tt, 0, after | -0.45 | -0.0083 | -9.26 / -13.27 | -11.68 / -10.00 | +1.17 |
+| ff_hot, 1, before | +0.40 | -0.0550 | 30.81 / 28.91 | 28.50 / 32.21 | -0.90 |
+| ff_hot, 1, after | +0.30 | -0.0551 | 30.94 / 28.98 | 28.58 / 32.24 | -0.85 |
+| tt, 1, before | +0.05 | -0.0573 | 24.55 / 22.54 | 22.29 / 25.69 | -0.70 |
+| tt, 1, after | -0.10 | -0.0575 | 24.60 / 22.55 | 22.40 / 25.78 | -0.66 |
+
+The offset at ff_hot, cmtop 0, rises by 3.1 uV because the FB leakage above is no longer
+partly cancelled. The gain row at that corner was missed before and stays missed, 0.003 pp
+lower.
+
+Two other forms were tried on the schematic core at ff_hot, cmtop 0 (baseline: offset
++12.73 uV, gain +0.1230%, constant part +3.16 nA). Their figures are listed below.
+
+| form | offset_uv | gain_err_pct | constant part (nA) | result |
+|---|---|---|---|---|
+| copies of the AZI switches on inp, held off | +18.72 | +0.1190 | +1.52 | rejected: the copy on gp leaks from FB, +6 uV |
+| three off NMOS from gn to inp | +15.43 | +0.1160 | +0.85 | drawn and extracted: +1.61 nA, but gn's extra 9 fF moved cmtop 1 from -0.90 to -1.42 nA |
+| every gate-side switch at L = 1 um | +1.95 | +0.1298 | +1.12 | not adopted: the gain row worsens by 0.007 pp |
+
+Lengthening the gate-side switches cuts their leakage sixfold (0.084 nA at L = 1 um, 0.20
+nA at 0.6 um) and removes most of the FB term, but it doubles their channel charge, and
+the input and FB conductance that had pulled the ff_hot gain down by about 0.007 pp goes
+with it. The remaining layout term (gn's coupling to INP and cmx) needs gp and gn to run
+beside the same tracks in the drawn core.
