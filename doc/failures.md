@@ -295,6 +295,8 @@ after the fix follow (samples 0).
 | ff_hot, 1, after | +0.30 | -0.0551 | 30.94 / 28.98 | 28.58 / 32.24 | -0.85 |
 | tt, 1, before | +0.05 | -0.0573 | 24.55 / 22.54 | 22.29 / 25.69 | -0.70 |
 | tt, 1, after | -0.10 | -0.0575 | 24.60 / 22.55 | 22.40 / 25.78 | -0.66 |
+| ss_cold, 0, before | -0.20 | -0.0409 | -9.02 / -12.71 | -11.42 / -9.48 | +0.88 |
+| ss_cold, 0, after | -0.25 | -0.0406 | -8.98 / -12.76 | -11.35 / -9.56 | +1.00 |
 
 The offset at ff_hot, cmtop 0, rises by 3.1 uV because the FB leakage above is no longer
 partly cancelled. The gain row at that corner was missed before and stays missed, 0.003 pp
