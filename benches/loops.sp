@@ -481,6 +481,31 @@ foreach k 1 2
     alter @Iip[acmag] = 0
     alter @Iin[acmag] = 0
     alter @Iin[acphase] = 0
+
+    * the integrator's output-CM loop while it holds
+    alter @Iazp[acmag] = 1
+    alter @Iazn[acmag] = 1
+    ac dec 20 1 1g
+    let h1 = v(xi.cmfb)/((v(azp)+v(azn))/2)
+    set pa = $curplot
+    alter @Iazp[acmag] = 0
+    alter @Iazn[acmag] = 0
+    alter @Icmf[acmag] = 1
+    ac dec 20 1 1g
+    let h2 = ((v(azp)+v(azn))/2)/v(xi.cmfb)
+    let t = -{$pa}.h1*h2
+    let tdb = db(t)
+    let tph = 180/pi*cph(t)
+    meas ac ugf when tdb=0
+    meas ac phu find tph at=ugf
+    let ugf_k = ugf/1e3
+    let pm_d = 180 + phu
+    * folded into (-180, 180], because the DC path of Lnp/Lnn adds a turn below crossover
+    let pm_d = pm_d - 360*floor((pm_d + 180)/360)
+    echo "ugf_intcm_hold_khz = $&ugf_k"
+    echo "pm_intcm_hold_deg = $&pm_d"
+    echo "pm_deg = $&pm_d"
+    alter @Icmf[acmag] = 0
   end
 end
 .endc

@@ -39,11 +39,13 @@ XNS2 na2 cmfb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 nf=12 ad=2.03 as=2.0
 XCAZP ip azp sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 XCAZN in azn sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
-* hold compensation, about 5 pF across the outputs
+* hold compensation, about 6 pF on each output
 * With NUL open the OTA follows through C_AZ onto its own inputs, with little else on the
-* outputs. That loop crossed at 22 MHz with 3.7 deg of margin (tt) and rang near 8 MHz in
-* the held states. This capacitor brings it to about 0.6 MHz and 68 deg.
-XCH azp azn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* outputs. That loop crossed at 22 MHz with 4 deg of margin, and the output-CM loop at
+* 16 MHz with 7 deg, and the held states rang near 8 MHz. These bring them to about
+* 0.8 MHz with 60 and 75 deg (ff_hot). A capacitor across the outputs cured only the first.
+XCLP azp VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+XCLN azn VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
 * output CM loop, 0.5 uA tails
 XCT1 c1 pbi VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -215,18 +215,25 @@ tell such a ring from a loss of margin. Fix: two sources that drive nothing plac
 point every 50 ns for 3 us around each injection, and the post script reads what lies
 above 2 MHz on FB there (project row held_ring). Its first runs found a decaying
 component near 8.4 MHz at ff_hot on the extracted core (0.21 to 0.38% of the injection,
-build/sim/ring6_ff), below the row's 1%. It is absent on the schematic core and with Gear
-integration, and its loop is not yet found (signoff/pending, loops_coverage).
+build/sim/ring6_ff), below the row's 1%, absent on the schematic core and with Gear
+integration. Its source was the holding integrator's output-CM loop (the next entry).
 
-## ppp_int: the holding integrator followed itself at 22 MHz
-Seen when the loops bench first measured the integrator's own loop (tt, single-stage
-assembly): with NUL open the OTA drives its own inputs through C_AZ and carries almost
-nothing else on its outputs, so that loop crossed at 22.5 MHz with 3.7 deg of margin. No
-bench had measured it, because the auto-zero loop is only closed with NUL. Fix: about
-5 pF across the integrator's outputs (one 50 x 50 um capacitor). The loop now crosses
-near 0.6 MHz with 67.9 deg at tt, ff_hot, ss_cold and the x_ss_cold crossing, and the
-auto-zero loop keeps 67 to 76 deg (build/sim/intx_d5_*). Its own output capacitors of
-3, 6 and 10 pF a side gave 48, 60 and 68 deg (build/sim/intx_c3, c6, c10).
+## ppp_int: the holding integrator's own loops had 4 and 7 deg
+Seen when the loops bench first measured the integrator while it holds (single-stage
+assembly, SHT): with NUL open the OTA drives its own inputs through C_AZ and carries
+almost nothing else on its outputs, so its differential loop crossed at 22.5 MHz with
+3.7 deg (tt, 4.2 deg at ff_hot), and its output-CM loop at 16.4 MHz with 7.3 deg
+(ff_hot). No bench had measured either, because the auto-zero loop closes only through
+NUL. The second was found by a trial rewrite of ppp_int on its own development bench.
+A first fix, 5 pF across the outputs, brought the differential loop to 67.9 deg but left
+the CM loop at 7.3 deg (build/sim/inty_d5). Fix: about 6 pF from each output to VSS
+(55 x 55 um). Over tt, ss_cold, ff_hot and both crossings the differential loop has
+60.0 deg, the CM loop 74.9 to 82.5 deg and the auto-zero loop 72.1 to 79.1 deg with a
+crossover of 112 to 226 kHz (build/sim/intz_c6_*). Output capacitors of 3 and 10 pF a
+side gave 48 and 68 deg on the differential loop (build/sim/inty_c3, c10). This CM loop
+was also the source of the 8.4 MHz ring that held found at ff_hot on the extracted core:
+held state 1 there read 0.38% before, 0.60% with the capacitor across the outputs, and
+0.007% with the fix (build/sim/ring6_ff, hc_held_ff, hd_held_ff).
 
 ## ppp_sw: INP and INN drew different currents at ff_hot
 Seen in the CI run's dem figures (extracted core, cmtop 0): at ff_hot INP drew -10.6 nA
