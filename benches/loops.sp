@@ -158,8 +158,9 @@ Iobp o_ibp 0 2.5u
 * Auto-zero loops of one stage
 * ==============================================================================
 * The AZ loop (NUL closed), the stage-CM loop in NUL, SHT and open, the integrator's
-* output-CM loop in NUL, the two fold boosters, and the integrator's own loop through C_AZ
-* while it holds (SHT), on ppp_gm, ppp_sw and ppp_int as in the az_loops block bench.
+* output-CM loop in NUL, a fold booster, and the integrator's own differential and
+* output-CM loops while it holds (SHT), on ppp_gm, ppp_sw and ppp_int as in the az_loops
+* block bench.
 
 * bench stand-ins for bias and levels
 .param vcmx=1.5 vcmaz=0.8 vref=1.0
@@ -376,8 +377,10 @@ echo "pm_intcm_deg = $&pm_intcm_deg"
 echo "pm_deg = $&pm_intcm_deg"
 alter @Icmf[acmag] = 0
 
-* fold boosters, broken at the cascode gates gbp and gbn
-foreach side p n
+* fold booster, broken at the cascode gate gbp
+* The n side is the mirror image of the p side in this assembly, which has no mismatch,
+* and printed the same margin to 0.001 deg, so only the p side is run.
+foreach side p
   alter @If{$side}[acmag] = 1
   ac dec 20 1 1g
   let h1 = v(xg.gb{$side})/v(xg.f{$side})

@@ -80,7 +80,7 @@ The first review's findings are covered as follows.
      - A stage goes to AZI through IN, so INP and INN share the CM charge.
      - Sequencer (``make tb``, seq_tran); ``dem`` prints iinp_na and iinn_na through the
        1 kOhm sources
-     - Printed; the difference is within 3 uV across 1 kOhm except at ff_hot, cmtop 0 (8.4 to 8.9 nA in the first cut's CI run), a miss against the 3 uV budget (signoff/pending, budget_input_current). The offset row, which includes it, is met.
+     - Printed at +40 mV. The dem bench reads one polarity, so copies of its deck read both (python/iin_split.py, extracted core, nominal, 2026-12-22): at ff_hot, cmtop 0, INP - INN was +3.78 nA constant (an offset) and +5.91 nA following the input (a gain term of about -0.015%), the constant part mostly from off gate-side switches leaking from gates at REF or FB into INN at 125 C, and the gate CM move itself 0.0 nA on the schematic core (so F5's fix holds). Two off NMOS a stage from REF to INP balance the leakage: the constant part is 0.62 nA at ff_hot and at most 1.17 nA at the corners measured, within the 3 uV budget (doc/failures.md). The offset row, which includes it, is met.
    * - F6
      - gm moves with CM: wells at VDD and a drain level that follows the CM move the slope
        factor, about 10% of gain error that DEM does not cancel

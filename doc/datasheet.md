@@ -175,7 +175,9 @@ DEM cycle.
 Every boundary is break-before-make, one switch event per half tick (312.5 ns), with the
 output stage disconnected from the summing nodes for 1.5625 us while OUT holds on its
 Miller node. CLK must run: a stopped clock freezes the configuration, and the holding
-auto-zero nodes drift by leakage (about 5 uV/ms at 125 C).
+auto-zero nodes drift by leakage. That drift was estimated at about 5 uV/ms at 125 C, and
+a held-state run at ff_hot (benches/drift.toml, outside CI, on the design before the
+integrators' hold compensation) bounds it at about 0.1 uV/ms at the input.
 
 ### 8.2 Ripple
 
@@ -226,5 +228,4 @@ The items below are open, each with its figure and reason in signoff/pending.
 | gain error at ff_hot, CM 0 | +0.123% | +/-0.1% |
 | core_gain at ff_hot | +0.144% | +/-0.1% |
 | white input noise (stretch) | 57.2 nV/rtHz at ff_hot | 40 nV/rtHz |
-| architecture budgets: gm, gm against CM, input current at ff_hot, integrator current and gain, output-loop crossover at 125 C and 3.0 V | see signoff/pending | architecture document |
-| held-state drift run at ff_hot | not run | |
+| architecture budgets: gm, gm against CM, integrator current and gain, output-loop crossover at 125 C and 3.0 V, CI wall time | see signoff/pending | architecture document |
