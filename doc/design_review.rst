@@ -196,7 +196,7 @@ The findings on the changed plan are covered as follows.
        operating point, chgtol), every figure within 0.5% of its margin at reltol/10;
        faults aim at ``loops`` and LVS.
      - doc/timing.md: the whole clean-clone ``.ci/run``, bench by bench
-     - Bench cuts made: dem 77,169 to 45,392 iterations, held 59,943 to 28,588 (doc/timing.md). The clean-clone ``.ci/run`` of d6bad3b (extracted core, faults layout_xnstn_net and out_cm2_width) took 98.9 CPU-minutes and 18.5 minutes on 8 cores, against 200 CPU-minutes: met. With the model, the flow and all four faults the clean-clone run of 9e80ac1 took 178.9 CPU-minutes and 33.5 minutes on 8 cores: within the CPU budget, over the 25 minutes of wall time (doc/timing.md).
+     - Bench cuts made: dem 77,169 to 45,392 iterations, held 59,943 to 28,588 (doc/timing.md). The clean-clone ``.ci/run`` of d6bad3b (extracted core, faults layout_xnstn_net and out_cm2_width) took 98.9 CPU-minutes and 18.5 minutes on 8 cores, against 200 CPU-minutes: met. With the model, the flow and all four faults the clean-clone run of 9e80ac1 took 178.9 CPU-minutes and 33.5 minutes on 8 cores: within the CPU budget, over the 25 minutes of wall time (doc/timing.md). The run of bf0c7c9, with the new loops in ``loops`` and the decks of the model bench side by side, took 190.7 CPU-minutes (met) and 33.4 minutes on 8 cores (the 25 minutes missed, signoff/pending).
    * - F17
      - Switch-control edges after NUL opens land on C_AZ: 2 fF of imbalance between the
        lines of a pair breaks the offset row

@@ -35,32 +35,32 @@ file; levels `ppp_core` (the block to be drawn), `ppp_analog`, `skylark_trio`.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 9e80ac1 on 2026-12-22
-(`.ci/run`: `signoff run` on signoff/ppp_core.toml and signoff/skylark_trio.toml, both
-SIGNOFF OPEN, every fault caught), on the extracted core, over the three locked corners,
+The figures below come from the clean-clone CI run of commit bf0c7c9 on 2026-12-22
+(`.ci/run`: `signoff run` on signoff/ppp_core.toml and signoff/skylark_trio.toml side by
+side, both SIGNOFF OPEN, exit 0), on the extracted core, over the three locked corners,
 both input common modes and three mismatch samples where the row asks for them. signoff
 labels the analog figures "schematic" because the configuration is of kind models; the
-core in them is the extracted one. Every analog figure equals that of the previous clean
-runs (d6bad3b and 577f6ee). The datasheet (doc/datasheet.md) gives the same figures with the curves.
+core in them is the extracted one.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| offset, DEM-cycle average (from OUT) | +/-50 uV | +22.3 uV (-2.3 to +22.3) | ff_hot cmtop 0, sample 2 | met |
-| gain: FB over input, less one | +/-0.1% | +0.123% (-0.055 to +0.123) | ff_hot cmtop 0, sample 3 | **not met**: pending after three attempts |
-| function_tt, gain at typical | 9.9 to 10.1 V/V | 9.9899 to 9.9999 | tt, both CMs | met |
-| function, every corner | 9.9 to 10.1 V/V | 9.9898 to 10.013 | ff_hot cmtop 0 | met |
-| phase margin, each held state | >= 50 deg | 83.3 deg (83.3 to 84.8) | ss_cold | met |
+| offset, DEM-cycle average (from OUT) | +/-50 uV | +21.6 uV (-4.7 to +21.6) | ff_hot cmtop 0, sample 1 | met |
+| gain: FB over input, less one | +/-0.1% | +0.116% (-0.050 to +0.116) | ff_hot cmtop 0, sample 3 | **not met**: pending after three attempts |
+| function_tt, gain at typical | 9.9 to 10.1 V/V | 9.9908 to 10.0056 | tt, both CMs | met |
+| function, every corner | 9.9 to 10.1 V/V | 9.9899 to 10.017 | ff_hot cmtop 0 | met |
+| phase margin, each held state | >= 50 deg | 83.4 deg (83.4 to 84.8) | ss_cold | met |
 | closed-loop bandwidth, each held state | >= 40 kHz | 76.5 kHz (76.5 to 83.6) | ff_hot | met |
-| settling to 0.01%, each held state | <= 100 us | 22.1 us (18.0 to 22.1) | | met |
-| internal loops' phase margin | >= 45 deg | 62.0 deg (62.0 to 141.7) | ppp_out's own loop | met |
-| start-up to 1% | <= 500 us | 37.4 us (24.9 to 37.4) | | met |
+| settling to 0.01%, each held state | <= 100 us | 21.8 us (18.0 to 21.8) | | met |
+| internal loops' phase margin | >= 45 deg | 60.0 deg (60.0 to 112.0) | ppp_int's differential loop while it holds | met |
+| start-up to 1% | <= 500 us | 38.7 us (25.4 to 38.7) | | met |
 | supply current | <= 600 uA | 207.7 uA | tt | met |
 | noise (stretch) | <= 40 nV/rtHz | 57.2 nV/rtHz (36.2 to 57.2) | ff_hot | missed, stretch: gates nothing |
 | level shifter at the F8 crossings | delay <= 150 ns, skew <= 312 ns | 2.97 ns, 2.28 ns | ss_cold at VDD 3.0 V | met |
-| core_gain (ppp_core.toml) | +/-0.1% | +0.144% (-0.003 to +0.144) | ff_hot, sample 2 | **not met**: pending |
+| core_gain (ppp_core.toml) | +/-0.1% | +0.150% (-0.038 to +0.150) | ff_hot, sample 2 | **not met**: pending |
 | coupling of a 5 V control to an auto-zero pair (ppp_core.toml) | <= 0.1 fF | 0.045 fF | sht_*_hb on op/on | met |
-| model_agreement: model less transistors, averaged gain error | +/-0.02 pp | +0.0144 pp (+0.0059 to +0.0144) | tt, sample 2 | met |
-| model_dem_residual (the project's own): Delta^2/2 of the stage mismatches | <= 0.005% | 0.0017% | tt, sample 1 | met |
+| model_agreement: model less transistors, averaged gain error | +/-0.02 pp | +0.0102 pp (+0.0009 to +0.0102) | tt, sample 2 | met |
+| model_dem_residual (the project's own): Delta^2/2 of the stage mismatches | <= 0.005% | 0.0068% (0.0041 to 0.0068) | tt, sample 2 | **not met**: pending |
+| held_ring (the project's own): ring above 2 MHz on FB, share of the loop-gain injection | <= 1% | 0.0073% | ff_hot, state 6 | met |
 | logic_bench, logic_bench_checks | 0 failures, >= 500 checks | 0 failures, 71,145 checks | Verilator | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | met |
 | logic_route, logic_setup, logic_hold | 0, >= 0 ns, >= 0 ns | 0, 127.7 ns, 0.13 ns | stock OpenROAD flow, slow and fast, 5% derate | met |
@@ -68,8 +68,18 @@ runs (d6bad3b and 577f6ee). The datasheet (doc/datasheet.md) gives the same figu
 Four planted faults stand as [[fault]] entries: a layout slip caught by LVS
 (layout_xnstn_net), an output-stage Miller capacitor a decade small caught by `loops`
 (out_cm2_width), a sequencer phase one half tick early caught by seq_bench
-(seq_nul_early), and one tail-mirror finger short in ppp_bias caught by the model's DEM
-residual (bias_tail_b_fingers).
+(seq_nul_early), and one tail-mirror finger short in ppp_bias for the model's DEM residual
+(bias_tail_b_fingers). The first three are caught. The fourth moves model_dem_residual to
+0.28 to 0.33%, but signoff cannot count it while that row also misses without the fault
+(0.0068% on the mismatch draw that the core's new devices brought), so it is listed in
+signoff/pending.
+
+Since the run of 9e80ac1 the loops bench also measures a fold booster (64.3 deg) and
+ppp_int's differential and output-CM loops while it holds (60.0 and 75.2 deg). Those two
+had had 4 and 7 deg before 6 pF went on each integrator output, and the second made the
+held states ring near 8.4 MHz at ff_hot, which held now resolves with a 50 ns grid around
+its injections (row held_ring). Two off NMOS a stage from REF to INP balance the gate-side
+switches' leakage at 125 C, which INN alone had drawn (doc/failures.md).
 
 The gain row misses at ff_hot with the input CM at 0 V. The input devices' gm falls with
 their Vds there and the bias tail rises, which DEM does not cancel. The third attempt (a

@@ -77,7 +77,7 @@ as a crossing (doc/crossings.md).
 
 Every figure below is the worst over the three corners, both input common modes (0 V and
 VDD - 1.8 V) and three fixed-seed mismatch samples where the row asks for them. Every
-figure comes from the clean-clone CI run of commit 9e80ac1 on 2026-12-22 (`signoff run
+figure comes from the clean-clone CI run of commit bf0c7c9 on 2026-12-22 (`signoff run
 signoff/skylark_trio.toml` and `signoff run signoff/ppp_core.toml`), in which the core is
 the extracted layout (capacitance only) and every other block is a schematic with junction
 areas and estimated wire loads. signoff labels the analog figures "schematic" because its
@@ -85,19 +85,21 @@ configuration is of kind models.
 
 | parameter | condition | limit | worst figure | range | status |
 |---|---|---|---|---|---|
-| input offset, DEM-cycle average | every corner, both CMs | +/-50 uV | +22.3 uV | -2.3 to +22.3 uV | met |
-| gain error, FB over input less one | every corner, both CMs | +/-0.1% | +0.123% | -0.055 to +0.123% | not met (ff_hot, CM 0) |
-| gain, OUT over input | tt | 9.9 to 10.1 V/V | 9.9899 | 9.9899 to 9.9999 | met |
-| gain, OUT over input | every corner | 9.9 to 10.1 V/V | 10.013 | 9.9898 to 10.013 | met |
-| phase margin | each held state | >= 50 deg | 83.3 deg | 83.3 to 84.8 deg | met |
+| input offset, DEM-cycle average | every corner, both CMs | +/-50 uV | +21.6 uV | -4.7 to +21.6 uV | met |
+| gain error, FB over input less one | every corner, both CMs | +/-0.1% | +0.116% | -0.050 to +0.116% | not met (ff_hot, CM 0) |
+| gain, OUT over input | tt | 9.9 to 10.1 V/V | 9.9908 | 9.9908 to 10.0056 | met |
+| gain, OUT over input | every corner | 9.9 to 10.1 V/V | 10.017 | 9.9899 to 10.017 | met |
+| phase margin | each held state | >= 50 deg | 83.4 deg | 83.4 to 84.8 deg | met |
 | closed-loop bandwidth | each held state | >= 40 kHz | 76.5 kHz | 76.5 to 83.6 kHz | met |
-| settling to 0.01% after entering a held state | each held state | <= 100 us | 22.1 us | 18.0 to 22.1 us | met |
-| internal loops' phase margin | every loop | >= 45 deg | 62.0 deg | 62.0 to 141.7 deg | met |
-| start-up to 1% | supplies from 0 | <= 500 us | 37.4 us | 24.9 to 37.4 us | met |
+| settling to 0.01% after entering a held state | each held state | <= 100 us | 21.8 us | 18.0 to 21.8 us | met |
+| internal loops' phase margin | every loop | >= 45 deg | 60.0 deg | 60.0 to 112.0 deg | met |
+| start-up to 1% | supplies from 0 | <= 500 us | 38.7 us | 25.4 to 38.7 us | met |
 | supply current | 5.0 V, 27 C, tt | <= 600 uA | 207.7 uA | | met |
 | white input noise (stretch) | held signal path, .noise | <= 40 nV/rtHz | 57.2 nV/rtHz | 36.2 to 57.2 | missed, gates nothing |
-| core transconductance against CM (core_gain) | extracted core alone | +/-0.1% | +0.144% | -0.003 to +0.144% | not met (ff_hot) |
-| model against transistors (model_agreement) | tt, two samples | +/-0.02 pp | +0.0144 pp | +0.0059 to +0.0144 pp | met |
+| core transconductance against CM (core_gain) | extracted core alone | +/-0.1% | +0.150% | -0.038 to +0.150% | not met (ff_hot) |
+| model against transistors (model_agreement) | tt, two samples | +/-0.02 pp | +0.0102 pp | +0.0009 to +0.0102 pp | met |
+| DEM residual of the stage mismatches (project row model_dem_residual) | tt, two samples | <= 0.005% | 0.0068% | 0.0041 to 0.0068% | not met |
+| ring above 2 MHz on FB in a held state (project row held_ring) | each held state | <= 1% of the injection | 0.0073% | 0.0054 to 0.0073% | met |
 | sequencer bench (logic_bench) | Verilator | 0 failures, >= 500 checks | 0 failures | 71,145 checks | met |
 | reset test (logic_reset) | Icarus | 0 unknown outputs | 0 | | met |
 | routing (logic_route) | stock OpenROAD flow, sky130hd | 0 violations | 0 | | met |
@@ -109,7 +111,8 @@ leaves out the auto-zero noise folding.
 
 The model's agreement row is stated at typical. At the other corners the same bench gives
 +0.030 and +0.037 pp (ss_cold) and -0.026 and -0.012 pp (ff_hot) against the 0.02 pp that
-holds at typical (`make sweeps`, doc/sweeps.md, section 3). The model's gain error over the
+holds at typical (`make sweeps`, doc/sweeps.md, section 3, run on the design before the
+integrators' hold compensation and the input leakage balance). The model's gain error over the
 input CM and temperature (figures 2 and 3) is therefore good to about 0.04 pp.
 
 The gain error misses the limit at the fast and hot corner with the input common mode at
@@ -117,16 +120,16 @@ The gain error misses the limit at the fast and hot corner with the input common
 the bias tail's current rises, by a term that DEM does not cancel (core_gain shows the same
 term on the core alone). Three design attempts are recorded in signoff/pending and
 doc/failures.md. At every other corner and at the top of the CM range the gain error is
-within -0.055 to -0.009%.
+within -0.050 to -0.008%.
 
 ## 6. Typical characteristics
 
 Figure 1 gives the offset and gain error of every corner, common mode and mismatch sample
-(whole amplifier, extracted core, CI run of 9e80ac1). Figures 2 and 3 give the gain error
+(whole amplifier, extracted core, CI run of bf0c7c9). Figures 2 and 3 give the gain error
 against the input CM and against temperature from the model (`make sweeps`, doc/sweeps.md),
 without mismatch. Figures 4 and 5 show held state 1 at tt: the settling after entering
 it with a -40 to +40 mV step, and its loop gain from a series injection at the FB tap
-(CI run of 9e80ac1, drawn by python/plot_datasheet.py).
+(CI run of bf0c7c9, drawn by python/plot_datasheet.py).
 
 ![Figure 1: offset and gain error over corners and samples](offset_corners.png)
 
@@ -141,22 +144,29 @@ it with a -40 to +40 mV step, and its loop gain from a series injection at the F
 ## 7. Input current and source impedance
 
 The stages draw no DC current from INP and INN, but the switched gate charge of the
-rotation gives each input an average current. The table gives the average currents over
-a DEM cycle at +40 mV from the dem bench (CI run of 9e80ac1, three samples each, the
-spread between samples below 0.2 nA). A positive current flows into the pin.
+rotation and, at 125 C, the leakage of the off gate-side switches give each input an
+average current. The table gives the average currents over a DEM cycle at +40 mV from the
+dem bench (CI run of bf0c7c9, three samples each, the spread between samples below
+0.3 nA). A positive current flows into the pin.
 
-| corner | input CM | INP (nA) | INN (nA) | offset per kOhm of balanced source (uV) | offset per kOhm of source imbalance (uV) |
+| corner | input CM | INP (nA) | INN (nA) | INP - INN at +40 mV (nA) | mean current (nA) |
 |---|---|---|---|---|---|
-| tt | 0 V | -9.3 | -13.3 | 4.0 | 11.3 |
-| tt | 3.2 V | +24.5 | +22.4 | 2.1 | 23.5 |
-| ss_cold | 0 V | -9.0 | -12.7 | 3.7 | 10.9 |
-| ss_cold | 1.2 V | +3.4 | +0.4 | 3.0 | 1.9 |
-| ff_hot | 0 V | -10.6 | -20.3 | 9.7 | 15.5 |
-| ff_hot | 3.7 V | +30.8 | +29.0 | 1.8 | 29.9 |
+| tt | 0 V | -9.3 | -13.2 | 4.0 | -11.3 |
+| tt | 3.2 V | +24.5 | +22.4 | 2.1 | +23.5 |
+| ss_cold | 0 V | -9.0 | -12.7 | 3.7 | -10.9 |
+| ss_cold | 1.2 V | +3.4 | +0.4 | 3.0 | +1.9 |
+| ff_hot | 0 V | -12.6 | -20.4 | 7.8 | -16.5 |
+| ff_hot | 3.7 V | +30.9 | +29.0 | 1.9 | +29.9 |
 
-A balanced source of R on each input adds R (I_INP - I_INN) to the offset. An imbalance
-of dR between the two source resistances adds dR times the mean current. The offset
-figures of section 5 already hold the benches' 1 kOhm on each input.
+Part of INP - INN follows the input and acts on the gain, not on the offset. Runs that
+read both input polarities (dem deck copies on the extracted core, nominal devices,
+python/iin_split.py) split it: at ff_hot with the CM at 0 V, 0.62 nA is constant and acts
+as an offset, and the rest follows the input (about -0.015% of gain). The constant part
+is at most 1.17 nA at the corners measured. Two off NMOS a stage from REF to INP give INP
+the same switch leakage as INN (doc/failures.md). A balanced source of R on each input
+adds R times the constant part to the offset. An imbalance of dR between the two source
+resistances adds dR times the mean current. The offset figures of section 5 already hold
+the benches' 1 kOhm on each input.
 
 ## 8. Operation
 
@@ -211,7 +221,7 @@ pair a 2 x 2 common centroid with end dummies in one n-well tied to its tail, th
 auto-zero pairs between VSS tracks and the 5 V controls in channels of their own. It is
 DRC clean and matches its schematic in LVS, and its extracted netlist has 10.6 pF of
 wiring capacitance. A 5 V control couples at most 0.045 fF more to one line of an
-auto-zero pair than to the other (signoff run of ppp_core.toml in the CI run of 9e80ac1).
+auto-zero pair than to the other (signoff run of ppp_core.toml in the CI run of bf0c7c9).
 The picture is drawn from the built GDS by python/plot_layout.py.
 
 ![Figure 6: ppp_core layout](ppp_core_layout.png)
@@ -225,7 +235,8 @@ The items below are open, each with its figure and reason in signoff/pending.
 
 | item | figure | limit |
 |---|---|---|
-| gain error at ff_hot, CM 0 | +0.123% | +/-0.1% |
-| core_gain at ff_hot | +0.144% | +/-0.1% |
+| gain error at ff_hot, CM 0 | +0.116% | +/-0.1% |
+| core_gain at ff_hot | +0.150% | +/-0.1% |
+| DEM residual of the stage mismatches (project row), and with it the planted fault bias_tail_b_fingers | 0.0068% at tt | 0.005% |
 | white input noise (stretch) | 57.2 nV/rtHz at ff_hot | 40 nV/rtHz |
 | architecture budgets: gm, gm against CM, integrator current and gain, output-loop crossover at 125 C and 3.0 V, CI wall time | see signoff/pending | architecture document |

@@ -140,8 +140,8 @@ against 18.957, 85.127 and 80.413 at 1e-3.
 
 ## 6. Whole CI runs
 
-The whole `.ci/run` has been timed four times on a clean clone. The first three ran before
-the cuts of section 3 and on the schematic core.
+The whole `.ci/run` has been timed eight times on a clean clone. The first three ran
+before the cuts of section 3 and on the schematic core.
 
 | run | wall time on 8 cores | CPU time of the whole run | ngspice run-minutes | budget | status |
 |---|---|---|---|---|---|
@@ -151,6 +151,8 @@ the cuts of section 3 and on the schematic core.
 | 2026-12-22, commit d6bad3b (cut decks, extracted core, faults layout_xnstn_net and out_cm2_width) | 18.5 min | 98.9 CPU-minutes (user 5,882 s, system 47 s) | 109 | 200 | met, with 51% of the budget |
 | 2026-12-22, commit 577f6ee (with the model bench, seq_bench, seq_reset, seq_flow and all four faults) | 47.1 min | 214.1 CPU-minutes (user 12,759 s, system 84 s) | 210 (ppp_core 5.2, skylark_trio 205.1, the flow and logic benches included) | 200 | missed by 7% |
 | 2026-12-22, commit 9e80ac1 (the same, with the model bench's block decks cut from 30 to 18 operating points in the held states) | 33.5 min | 178.9 CPU-minutes (user 10,638 s, system 94 s) | 176 (ppp_core 4.3, skylark_trio 171.4) | 200 | met, with 89% of the budget |
+| 2026-12-22, commit 1aede02 (configurations and model decks side by side, held's ring grid, loops with the holding integrator's loops and both fold boosters) | 38.2 min | 217.5 CPU-minutes (user 12,948 s, system 102 s) | not taken | 200 | missed by 9%; CI exit 1 (model_dem_residual, see signoff/pending) |
+| 2026-12-22, commit bf0c7c9 (the same, with one fold booster in loops) | 33.4 min | 190.7 CPU-minutes (user 11,341 s, system 99 s) | 185 (ppp_core 9.9, skylark_trio 175.3) | 200 | met, with 95% of the budget |
 
 The last run was timed with `/usr/bin/time -v bash .ci/run` in /work/cirun, with an empty
 HOME and CI=true, beside two or three short jobs of other work on the same machine (an
@@ -204,7 +206,7 @@ decks: every .ac solves its own operating point from a cold start (gmin stepping
 per quantity group instead of one per frequency, and the held gains from the .ac instead
 of two operating points at +/-40 mV).
 
-The run of 9e80ac1, the last one, was timed the same way with nothing else running. Its
+The run of 9e80ac1 was timed the same way with nothing else running. Its
 run-minutes for skylark_trio are given in the next table (ppp_core's core runs took 4.3).
 
 | configuration | bench | runs | run-minutes | shortest and longest run |
@@ -226,6 +228,36 @@ architecture's 25 minutes on 8 cores is missed by the wall time, since the two
 configurations and the faults run one after the other). The budget has 21 CPU-minutes to
 spare.
 
+After that run the two configurations' sign-off runs were put side by side in `.ci/run`,
+and the model bench runs its decks side by side (the rotating run from the start, the
+stage deck and three held-state decks once the auto-zero points are known), one ngspice
+thread each. held gained a 50 ns grid for 3 us around each injection, and loops the
+integrator's two hold loops and a fold booster, each by two .ac runs that solve the whole
+bench circuit's operating point. The run of bf0c7c9 was timed as before, with nothing else
+running. Its run-minutes are given in the next table. A model run's figure is its wall
+time, with up to five ngspice processes at once.
+
+| configuration | bench | runs | run-minutes | shortest and longest run |
+|---|---|---|---|---|
+| ppp_core | core | 9 | 9.9 | 0.66 to 1.38 |
+| skylark_trio | dem | 18 | 48.2 | 1.92 to 3.20 |
+| skylark_trio | held | 18 | 44.1 | 1.97 to 2.79 |
+| skylark_trio | loops | 3 | 26.3 | 8.01 to 9.76 |
+| skylark_trio | startup | 3 | 12.0 | 3.28 to 4.65 |
+| skylark_trio | model | 2 | 9.3 | 4.56 to 4.74 |
+| skylark_trio | seq_flow | 1 | 3.2 | |
+| skylark_trio | idd | 1 | 3.0 | |
+| skylark_trio | noise, ls, seq_bench, seq_reset | 9 | 2.0 | |
+| skylark_trio | fault bias_tail_b_fingers (model, two samples) | 2 | 7.4 | 3.64 to 3.75 |
+| skylark_trio | fault out_cm2_width (loops at three corners) | 3 | 19.6 | 4.53 to 7.75 |
+| skylark_trio | fault seq_nul_early (seq_bench) | 1 | 0.2 | |
+
+The whole run took 190.7 CPU-minutes against 200 and 33.4 minutes on 8 cores. The rows
+took 20.5 minutes of it and the faults 12.2, and out_cm2_width's loops runs, at most two
+at a time, ended the run. The loops bench went from about 4.5 to 8 to 10 minutes a run
+with the new loops, which the model bench's cut (about 8 to 4.7 minutes a sample) only
+partly offsets. The architecture's 25 minutes on 8 cores stays missed.
+
 ## 7. What is left
 
 - The held cut was checked at tt in state 1 and at ss_cold in state 4 only, and the dem cut
@@ -233,9 +265,11 @@ spare.
 - held still pays 2 ms an iteration in Sparse. Why KLU is slower on this deck is not known.
 - dem spends 4,002 iterations in its operating point. uic would save them but changes the
   warm-up cycle, and was not tried.
-- The model bench's block decks take three quarters of its time. In build/mdl/sim3 (tt,
-  beside one other run) a sample took 9.4 minutes: 0.5 for the auto-zero points, 2.0 for
-  the stage transconductances, 4.5 for the six held states, 0.1 for the model and 2.3 for
-  the rotating run. Their operating points converge only by gmin stepping.
+- The model bench's decks now run side by side, so a sample takes as long as its rotating
+  run and the auto-zero deck before the others (3.8 minutes in build/sim/mdl_tt, tt, with
+  mismatch). Their operating points still converge only by gmin stepping.
+- loops solves the whole bench circuit (the held signal path and the single-stage
+  assembly together) for every .ac, so each of the six new .ac runs costs as much as the
+  held path's. Splitting the deck by assembly was not tried.
 - A run's time moves with the load on the machine: the same dem run took 167.7 to 296.3 s
   with none to eight other runs beside it (section 4).
