@@ -212,7 +212,8 @@ settling, and OUT is read at +40 and -40 mV within 1 ms of the entry, before the
 auto-zero nodes drift. The six gains go to python/ppp_solver.py, which returns the three
 pairwise transconductance mismatches (A-B, B-C, C-A) by least squares, with the residual
 that says whether the six readings are consistent. doc/testmode.md gives the procedure on
-transistors at tt with one mismatch sample.
+transistors at tt with one mismatch sample, run before the integrators' hold compensation
+and the input leakage balance.
 
 ## 9. Layout
 
