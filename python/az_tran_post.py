@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from ppp_meas import MeasureError, settle_time
+from ppp_meas import MeasureError, edges, settle_time, window_mean
 
 CASES = ["ref", "cm0"]
 COLUMNS = ["time", "idf", "vos", "vd", "vcm", "vicm", "amp_h", "nul_h", "sht_h", "vdd"]
@@ -42,24 +42,6 @@ def read_record(path):
     if not np.all(np.isfinite(rows)) or np.any(np.diff(rows[:, 0]) <= 0):
         raise MeasureError(f"{path}: values that are not numbers, or a time that does not increase")
     return dict(zip(names, rows.T))
-
-
-def edges(t, v, threshold):
-    """(rising times, falling times), each interpolated between the samples around it."""
-    above = v > threshold
-    k = np.nonzero(above[1:] != above[:-1])[0]
-    times = t[k] + (threshold - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
-    return times[above[k + 1]], times[~above[k + 1]]
-
-
-def average(t, y, start, stop):
-    """Time average of y from start to stop, trapezoidal, as ngspice's meas avg."""
-    if not t[0] <= start < stop <= t[-1]:
-        raise MeasureError(f"window {start * 1e6:.3f} to {stop * 1e6:.3f} us lies outside the record")
-    inside = (t > start) & (t < stop)
-    times = np.concatenate(([start], t[inside], [stop]))
-    values = np.interp(times, t, y)
-    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (stop - start))
 
 
 def value_at(t, y, when):
@@ -106,19 +88,19 @@ def analyse(columns):
 
     # gm and residual
     idf = columns["idf"]
-    i_off = average(t, idf, *off_window)
-    i_on = average(t, idf, *on_window)
-    dvos = average(t, vos, *on_window) - average(t, vos, *off_window)
+    i_off = window_mean(t, idf, *off_window)
+    i_on = window_mean(t, idf, *on_window)
+    dvos = window_mean(t, vos, *on_window) - window_mean(t, vos, *off_window)
     gm = (i_on - i_off) / dvos
     if not np.isfinite(gm) or gm < MIN_GM:
         raise MeasureError(f"gm reads {gm * 1e6:.3g} uS: the stage's current does not reach the loads, "
                            "or reaches them crossed")
-    i_before = average(t, idf, (amp_first + amp_leave[0]) / 2, amp_leave[0] - GUARD)
+    i_before = window_mean(t, idf, (amp_first + amp_leave[0]) / 2, amp_leave[0] - GUARD)
 
     # AZ loop
     vd = columns["vd"]
     vd_start = value_at(t, vd, nul_close - GUARD)
-    vd_final = average(t, vd, nul_open - FINAL, nul_open - GUARD)
+    vd_final = window_mean(t, vd, nul_open - FINAL, nul_open - GUARD)
     swing = vd_final - vd_start
     if swing == 0:
         raise MeasureError("the aux gates did not move in NUL")

@@ -7,7 +7,8 @@ import sys
 
 import numpy as np
 
-from ppp_meas import MeasureError, bandwidth_3db, loop_gain_pm, ring_amplitude, settle_time
+from ppp_meas import (MeasureError, bandwidth_3db, loop_gain_pm, ring_amplitude, settle_time,
+                      window_mean)
 
 TIMES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "lib",
                      "held_times.spice")
@@ -60,12 +61,8 @@ def load(path):
 
 
 def step_size(t, y, t0, gap=1e-6, span=4e-6):
-    """Mean of y over [t0 + gap, t0 + gap + span] less its mean over the same span before."""
-    before = (t > t0 - gap - span) & (t < t0 - gap)
-    after = (t > t0 + gap) & (t < t0 + gap + span)
-    if not (np.any(before) and np.any(after)):
-        raise MeasureError("no samples around the injection step")
-    return float(np.mean(y[after]) - np.mean(y[before]))
+    """Time average of y over [t0 + gap, t0 + gap + span] less that over the same span before."""
+    return window_mean(t, y, t0 + gap, t0 + gap + span) - window_mean(t, y, t0 - gap - span, t0 - gap)
 
 
 def measure(t, vo, fb, fbs, vin):

@@ -10,6 +10,8 @@ import sys
 
 import numpy as np
 
+from ppp_meas import window_mean
+
 HALF_TICK = 312.5e-9
 STEP = 20e-6
 CYCLE = 6 * STEP
@@ -24,10 +26,7 @@ CAUSES = (
 
 
 def charge(t, y, start, stop):
-    inside = (t > start) & (t < stop)
-    times = np.concatenate(([start], t[inside], [stop]))
-    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
-    return np.trapezoid(values, times)
+    return window_mean(t, y, start, stop) * (stop - start)
 
 
 def cycle_parts(t, diff, start, first_step):

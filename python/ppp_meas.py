@@ -96,6 +96,28 @@ def _clean(t, y):
     return t, y
 
 
+def edges(t, v, threshold):
+    """(rising times, falling times), each interpolated between the samples around it."""
+    above = v > threshold
+    k = np.nonzero(above[1:] != above[:-1])[0]
+    times = t[k] + (threshold - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    return times[above[k + 1]], times[~above[k + 1]]
+
+
+def window_mean(t, y, start, stop, min_points=0):
+    """Time average of y over [start, stop], trapezoidal between the time points, with its
+    ends interpolated. Raises MeasureError for a window outside the data or holding fewer
+    than min_points samples."""
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start * 1e6:.3f} to {stop * 1e6:.3f} us lies outside the record")
+    inside = (t > start) & (t < stop)
+    if inside.sum() < min_points:
+        raise MeasureError(f"too few points from {start * 1e6:.1f} to {stop * 1e6:.1f} us")
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(times, t, y)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (stop - start))
+
+
 def settle_time(t, y, t0, final, band):
     """Time from t0 until y last leaves final +/- band (0 if it never leaves after t0).
 

@@ -7,6 +7,8 @@ import sys
 
 import numpy as np
 
+from ppp_meas import edges
+
 STAGE_PHASES = ["in", "fbk", "azi", "azf", "amp", "sht", "nul"]
 PHASES = ["pho", "phd"] + [f"{p}_{s}" for s in "abc" for p in STAGE_PHASES]
 
@@ -38,14 +40,6 @@ def read_table(path):
     if not np.all(np.isfinite(rows)) or np.any(np.diff(rows[:, 0]) <= 0):
         raise ValueError(f"{path}: values that are not numbers, or a time that does not increase")
     return names, rows
-
-
-def edges(t, v, threshold):
-    """(rising times, falling times), each interpolated between the samples around it."""
-    above = v > threshold
-    k = np.nonzero(above[1:] != above[:-1])[0]
-    times = t[k] + (threshold - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
-    return times[above[k + 1]], times[~above[k + 1]]
 
 
 def spans(t, v, threshold):

@@ -7,6 +7,7 @@ import sys
 
 import numpy as np
 
+import ppp_meas
 from ppp_meas import MeasureError
 
 DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "testmode.sp")
@@ -75,13 +76,7 @@ def load(path):
 # ------------------------------------------------------------------------------
 
 def window_mean(t, y, start, stop):
-    """Time average of y over [start, stop], trapezoidal between the time points."""
-    inside = (t > start) & (t < stop)
-    if start < t[0] or stop > t[-1] or inside.sum() < POINTS_MIN:
-        raise MeasureError(f"too few points from {start * 1e6:.1f} to {stop * 1e6:.1f} us")
-    times = np.concatenate(([start], t[inside], [stop]))
-    values = np.interp(times, t, y)
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (stop - start))
+    return ppp_meas.window_mean(t, y, start, stop, POINTS_MIN)
 
 
 def reading(t, vo, vd, end, level):

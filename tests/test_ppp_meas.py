@@ -6,8 +6,8 @@ import math
 import numpy as np
 import pytest
 
-from ppp_meas import (MeasureError, bandwidth_3db, dem_line, loop_gain_pm, read_figures,
-                      ring_amplitude, settle_time)
+from ppp_meas import (MeasureError, bandwidth_3db, dem_line, edges, loop_gain_pm, read_figures,
+                      ring_amplitude, settle_time, window_mean)
 
 
 # ------------------------------------------------------------------------------
@@ -244,3 +244,29 @@ def test_ring_amplitude_refuses_window_outside_and_garbled():
     y[40] = float("nan")
     with pytest.raises(MeasureError):
         ring_amplitude(t, y, 0.5e-6, 1.5e-6)
+
+
+# ------------------------------------------------------------------------------
+# edges, window_mean
+# ------------------------------------------------------------------------------
+
+def test_edges_interpolated_and_in_order():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    v = np.array([0.0, 0.0, 1.0, 1.0, 0.0, 0.0])
+    rise, fall = edges(t, v, 0.25)
+    assert rise == pytest.approx([1.25])
+    assert fall == pytest.approx([3.75])
+    rise, fall = edges(t, 1.0 - v, 0.25)
+    assert rise == pytest.approx([3.25])
+    assert fall == pytest.approx([1.75])
+
+
+def test_window_mean_known_and_refused():
+    t = np.concatenate((np.linspace(0, 1, 1001), np.linspace(1.1, 2, 10)))
+    y = np.where(t < 1.05, 0.0, 1.0)
+    assert window_mean(t, y, 0.0, 2.0) == pytest.approx(0.475, abs=1e-9)
+    assert window_mean(t, 2 * y, 0.0, 2.0) == pytest.approx(0.95, abs=1e-9)
+    with pytest.raises(MeasureError, match="outside"):
+        window_mean(t, y, 1.5, 2.5)
+    with pytest.raises(MeasureError, match="too few"):
+        window_mean(t, y, 1.2, 1.9, min_points=10)
