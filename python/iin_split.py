@@ -2,10 +2,8 @@
 # ------------------------------------------------------------------------------
 # iin_split.py  input current difference of a dem run, by cause
 # ------------------------------------------------------------------------------
-# Reads a wrdata file of the dem transient with the columns time, i(Vinp), i(Vinn) and
-# v(SYNC), unlinearized, and prints INP - INN for the +40 mV and the -40 mV cycle:
-# its half-sum is the constant part (an offset through the 1 kOhm sources) and its
-# half-difference the part that follows the input (a gain error).
+# The record must be a wrdata file of the dem transient with the columns time, i(Vinp),
+# i(Vinn) and v(SYNC), unlinearized.
 import sys
 
 import numpy as np
@@ -68,6 +66,8 @@ def main(path):
     pos = cycle_parts(t, diff, third - CYCLE, 1)
     neg = cycle_parts(t, diff, third + STEP, 2)
 
+    # The half-sum acts as an offset through the 1 kOhm sources, the half-difference as
+    # a gain error.
     print(f"{'INP - INN (nA)':42s} {'+40 mV':>8s} {'-40 mV':>8s} {'constant':>9s} {'signal':>8s}")
     for name in pos:
         p, n = pos[name] * 1e9, neg[name] * 1e9

@@ -40,7 +40,8 @@ The figures below come from the clean-clone CI run of commit bf0c7c9 on 2026-12-
 side, both SIGNOFF OPEN, exit 0), on the extracted core, over the three locked corners,
 both input common modes and three mismatch samples where the row asks for them. signoff
 labels the analog figures "schematic" because the configuration is of kind models; the
-core in them is the extracted one.
+core in them is the extracted one. The clean-clone run of 506e7cc, which changed only post
+scripts' shared helpers, gave every figure the same.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|

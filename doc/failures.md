@@ -323,3 +323,14 @@ nA at 0.6 um) and removes most of the FB term, but it doubles their channel char
 the input and FB conductance that had pulled the ff_hot gain down by about 0.007 pp goes
 with it. The remaining layout term (gn's coupling to INP and cmx) needs gp and gn to run
 beside the same tracks in the drawn core.
+
+## model bench: the DEM residual missed on a new mismatch draw
+Seen in the clean-clone CI run of 1aede02, the first after two devices a stage were added
+to the drawn core: the project row model_dem_residual read 0.0041 and 0.0068% (tt, two
+samples) against the architecture's 0.005%, where the run of 9e80ac1 had given 0.0017%.
+The new devices re-ordered the extracted netlist, so every device took a new mismatch
+draw, and the model's stage transconductances now differ by 1.2 to 1.5%. In sample 2 the
+three tail currents from ppp_bias differ by at most 0.59% (an operating point of the model
+bench's auto-zero deck), so most of the mismatch lies in the stages. Cause not found and
+not mended. The row and the fault planted for it (bias_tail_b_fingers) stand in
+signoff/pending; under the fault the row reads 0.28 to 0.33%.

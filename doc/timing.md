@@ -153,6 +153,7 @@ before the cuts of section 3 and on the schematic core.
 | 2026-12-22, commit 9e80ac1 (the same, with the model bench's block decks cut from 30 to 18 operating points in the held states) | 33.5 min | 178.9 CPU-minutes (user 10,638 s, system 94 s) | 176 (ppp_core 4.3, skylark_trio 171.4) | 200 | met, with 89% of the budget |
 | 2026-12-22, commit 1aede02 (configurations and model decks side by side, held's ring grid, loops with the holding integrator's loops and both fold boosters) | 38.2 min | 217.5 CPU-minutes (user 12,948 s, system 102 s) | not taken | 200 | missed by 9%; CI exit 1 (model_dem_residual, see signoff/pending) |
 | 2026-12-22, commit bf0c7c9 (the same, with one fold booster in loops) | 33.4 min | 190.7 CPU-minutes (user 11,341 s, system 99 s) | 185 (ppp_core 9.9, skylark_trio 175.3) | 200 | met, with 95% of the budget |
+| 2026-12-22, commit 506e7cc (the same circuits and decks; shared post-script helpers), shared/ copied beside the clone | 36.0 min | 211.3 CPU-minutes (user 12,575 s, system 103 s) | not taken | 200 | missed by 6%, with every figure equal to that of bf0c7c9 |
 
 The last run was timed with `/usr/bin/time -v bash .ci/run` in /work/cirun, with an empty
 HOME and CI=true, beside two or three short jobs of other work on the same machine (an
@@ -257,6 +258,11 @@ took 20.5 minutes of it and the faults 12.2, and out_cm2_width's loops runs, at 
 at a time, ended the run. The loops bench went from about 4.5 to 8 to 10 minutes a run
 with the new loops, which the model bench's cut (about 8 to 4.7 minutes a sample) only
 partly offsets. The architecture's 25 minutes on 8 cores stays missed.
+
+The run of 506e7cc changed no circuit or deck and gave the same figures, yet took 211.3
+CPU-minutes. Its load reached 15 runnable processes on 8 cores while the model bench's
+decks ran beside the other benches, and the CPU time grows with such contention, so the
+200 CPU-minute budget is met or missed by the load alone.
 
 ## 7. What is left
 
