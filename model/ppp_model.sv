@@ -66,46 +66,110 @@ module ppp_model;
     endfunction
 
     // ---------------------------------------------------------------- parameter file
+    // whole decimal number, optional sign and exponent
+    function automatic bit is_number(string text);
+        int i, digits;
+        i = 0;
+        digits = 0;
+        if (i < text.len() && (text.getc(i) == "+" || text.getc(i) == "-")) i++;
+        while (i < text.len() && text.getc(i) >= "0" && text.getc(i) <= "9") begin i++; digits++; end
+        if (i < text.len() && text.getc(i) == ".") begin
+            i++;
+            while (i < text.len() && text.getc(i) >= "0" && text.getc(i) <= "9") begin i++; digits++; end
+        end
+        if (digits == 0) return 0;
+        if (i < text.len() && (text.getc(i) == "e" || text.getc(i) == "E")) begin
+            i++;
+            digits = 0;
+            if (i < text.len() && (text.getc(i) == "+" || text.getc(i) == "-")) i++;
+            while (i < text.len() && text.getc(i) >= "0" && text.getc(i) <= "9") begin i++; digits++; end
+            if (digits == 0) return 0;
+        end
+        return i == text.len();
+    endfunction
+
+    // whitespace-separated words of a line
+    function automatic void split(string line, ref string words [$]);
+        int first;
+        words = {};
+        first = -1;
+        for (int i = 0; i <= line.len(); i++) begin
+            if (i == line.len() || line.getc(i) inside {" ", "\t", "\n", "\r"}) begin
+                if (first >= 0) words.push_back(line.substr(first, i - 1));
+                first = -1;
+            end else if (first < 0) begin
+                first = i;
+            end
+        end
+    endfunction
+
+    task automatic require(string name, real value, bit ok, string rule);
+        if (!ok) $fatal(1, "ppp_model: %s = %g %s", name, value, rule);
+    endtask
+
     task automatic read_parameters(input string path);
-        int    fd, n;
-        string name;
+        int    fd, number;
+        string line, name, text;
+        string words [$];
         real   value;
         bit    seen [string];
+        string stage [3] = '{"a", "b", "c"};
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "ppp_model: can't open %s", path);
-        while (!$feof(fd)) begin
-            n = $fscanf(fd, "%s %f\n", name, value);
-            if (n == 2) begin
-                case (name)
-                    "gm_cm_a":  gm_cm[0] = value;   "gm_cm_b":  gm_cm[1] = value;   "gm_cm_c":  gm_cm[2] = value;
-                    "gm_ref_a": gm_ref[0] = value;  "gm_ref_b": gm_ref[1] = value;  "gm_ref_c": gm_ref[2] = value;
-                    "os_cm_a":  os_cm[0] = value;   "os_cm_b":  os_cm[1] = value;   "os_cm_c":  os_cm[2] = value;
-                    "os_ref_a": os_ref[0] = value;  "os_ref_b": os_ref[1] = value;  "os_ref_c": os_ref[2] = value;
-                    "cg_a": cg[0] = value;  "cg_b": cg[1] = value;  "cg_c": cg[2] = value;
-                    "loop_1": loop[0] = value;  "loop_2": loop[1] = value;  "loop_3": loop[2] = value;
-                    "loop_4": loop[3] = value;  "loop_5": loop[4] = value;  "loop_6": loop[5] = value;
-                    "crossover_1": fc[0] = value;  "crossover_2": fc[1] = value;  "crossover_3": fc[2] = value;
-                    "crossover_4": fc[3] = value;  "crossover_5": fc[4] = value;  "crossover_6": fc[5] = value;
-                    "cout_1": cout[0] = value;  "cout_2": cout[1] = value;  "cout_3": cout[2] = value;
-                    "cout_4": cout[3] = value;  "cout_5": cout[4] = value;  "cout_6": cout[5] = value;
-                    "beta_1": beta[0] = value;  "beta_2": beta[1] = value;  "beta_3": beta[2] = value;
-                    "beta_4": beta[3] = value;  "beta_5": beta[4] = value;  "beta_6": beta[5] = value;
-                    "vin": vin = value;
-                    default: $fatal(1, "ppp_model: unknown parameter %s", name);
-                endcase
-                if (seen.exists(name)) $fatal(1, "ppp_model: %s given twice", name);
-                seen[name] = 1;
-            end else if (n != -1) begin
-                $fatal(1, "ppp_model: unreadable line in %s", path);
-            end
+        number = 0;
+        while ($fgets(line, fd) != 0) begin
+            number++;
+            split(line, words);
+            if (words.size() == 0) continue;
+            if (words.size() != 2) $fatal(1, "ppp_model: line %0d of %s is not one name and one value", number, path);
+            name = words[0];
+            text = words[1];
+
+            // Checked whole before conversion, because the conversion stops at the first
+            // stray character (1.2.3e-4 would read as 1.2).
+            if (!is_number(text)) $fatal(1, "ppp_model: %s = '%s' is not a number (line %0d of %s)",
+                                          name, text, number, path);
+            value = text.atoreal();
+            if (value != value || (value != 0.0 && value * 2.0 == value))
+                $fatal(1, "ppp_model: %s = %s is not finite (line %0d of %s)", name, text, number, path);
+
+            case (name)
+                "gm_cm_a":  gm_cm[0] = value;   "gm_cm_b":  gm_cm[1] = value;   "gm_cm_c":  gm_cm[2] = value;
+                "gm_ref_a": gm_ref[0] = value;  "gm_ref_b": gm_ref[1] = value;  "gm_ref_c": gm_ref[2] = value;
+                "os_cm_a":  os_cm[0] = value;   "os_cm_b":  os_cm[1] = value;   "os_cm_c":  os_cm[2] = value;
+                "os_ref_a": os_ref[0] = value;  "os_ref_b": os_ref[1] = value;  "os_ref_c": os_ref[2] = value;
+                "cg_a": cg[0] = value;  "cg_b": cg[1] = value;  "cg_c": cg[2] = value;
+                "loop_1": loop[0] = value;  "loop_2": loop[1] = value;  "loop_3": loop[2] = value;
+                "loop_4": loop[3] = value;  "loop_5": loop[4] = value;  "loop_6": loop[5] = value;
+                "crossover_1": fc[0] = value;  "crossover_2": fc[1] = value;  "crossover_3": fc[2] = value;
+                "crossover_4": fc[3] = value;  "crossover_5": fc[4] = value;  "crossover_6": fc[5] = value;
+                "cout_1": cout[0] = value;  "cout_2": cout[1] = value;  "cout_3": cout[2] = value;
+                "cout_4": cout[3] = value;  "cout_5": cout[4] = value;  "cout_6": cout[5] = value;
+                "beta_1": beta[0] = value;  "beta_2": beta[1] = value;  "beta_3": beta[2] = value;
+                "beta_4": beta[3] = value;  "beta_5": beta[4] = value;  "beta_6": beta[5] = value;
+                "vin": vin = value;
+                default: $fatal(1, "ppp_model: unknown parameter %s", name);
+            endcase
+            if (seen.exists(name)) $fatal(1, "ppp_model: %s given twice", name);
+            seen[name] = 1;
         end
         $fclose(fd);
         if (seen.num() != 40) $fatal(1, "ppp_model: %0d of 40 parameters in %s", seen.num(), path);
-        for (int k = 0; k < 3; k++)
-            if (gm_cm[k] <= 0.0 || gm_ref[k] <= 0.0 || cg[k] < 0.0) $fatal(1, "ppp_model: stage %0d out of range", k);
-        for (int n = 0; n < STEPS; n++)
-            if (fc[n] <= 0.0 || cout[n] <= 0.0 || beta[n] <= 0.0) $fatal(1, "ppp_model: state %0d out of range", n + 1);
-        if (vin <= 0.0) $fatal(1, "ppp_model: vin must be positive");
+
+        // physical ranges
+        for (int k = 0; k < 3; k++) begin
+            require({"gm_cm_", stage[k]}, gm_cm[k], gm_cm[k] > 0.0, "is not a positive transconductance");
+            require({"gm_ref_", stage[k]}, gm_ref[k], gm_ref[k] > 0.0, "is not a positive transconductance");
+            require({"cg_", stage[k]}, cg[k], cg[k] >= 0.0, "is a negative capacitance");
+        end
+        for (int n = 0; n < STEPS; n++) begin
+            require($sformatf("loop_%0d", n + 1), loop[n], loop[n] > 0.0, "is not a positive loop gain");
+            require($sformatf("crossover_%0d", n + 1), fc[n], fc[n] > 0.0, "is not a positive frequency");
+            require($sformatf("cout_%0d", n + 1), cout[n], cout[n] > 0.0, "is not a positive capacitance");
+            require($sformatf("beta_%0d", n + 1), beta[n], beta[n] > 0.0 && beta[n] <= 1.0,
+                    "lies outside 0 to 1 (FB is a tap of OUT)");
+        end
+        require("vin", vin, vin > 0.0, "is not a positive input");
     endtask
 
     // ---------------------------------------------------------------- the cycle

@@ -2,6 +2,7 @@
 # test_model_bench.py  model bench's decks and the SV model
 # ------------------------------------------------------------------------------
 import os
+import re
 import shutil
 import subprocess
 
@@ -70,6 +71,155 @@ def test_held_deck_holds_each_role_at_its_auto_zero():
     assert "alter @vap_a[dc] = 0.111" in states[0]   # step 1: A input, at the CM
     assert "alter @vap_a[dc] = 0.222" in states[3]   # step 4: A feedback, at REF
     assert "alter @vap_a[dc] = 0.111" in states[5]   # step 6: A auto-zeroed at the CM
+
+
+# deck walk
+def _walk(deck):
+    """{echo name: source settings when it is printed}, from the element lines and the
+    alters of the control block in deck order."""
+    settings, seen = {}, {}
+    for line in deck.splitlines():
+        element = re.match(r"^(V\w+)\s+\S+\s+\S+\s+dc\s+(\S+)(?:\s+ac\s+(\S+)(?:\s+(\S+))?)?\s*$", line, re.I)
+        alter = re.match(r"^alter @(\w+)\[(\w+)\] = (\S+)$", line)
+        echo = re.match(r'^echo "(\w+) = ', line)
+        if element:
+            name = element.group(1).lower()
+            settings[name, "dc"] = element.group(2)
+            if element.group(3):
+                settings[name, "acmag"] = element.group(3)
+                settings[name, "acphase"] = element.group(4) or "0"
+        elif alter:
+            settings[alter.group(1), alter.group(2)] = alter.group(3)
+        elif echo:
+            seen[echo.group(1)] = dict(settings)
+    return seen
+
+
+def _az_levels():
+    # every nulling input its own value, so that a swapped level or stage shows
+    return {name: round(0.5 + 0.01 * k, 2) for k, name in enumerate(mb.AZ_NAMES)}
+
+
+def _drive(at):
+    return tuple(float(at[source, "acmag"]) for source in ("vsp", "vsn")) + (float(at["vsn", "acphase"]),)
+
+
+def test_gm_deck_holds_each_stage_at_the_auto_zero_of_its_role():
+    az = _az_levels()
+    seen = _walk(mb.gm_deck("h.spice", "n.spice", mb.buffer_order(), 1.8, az))
+    for k, s in enumerate(mb.STAGES):
+        for role, which in (("input", "cm"), ("feedback", "ref")):
+            for figure in (f"i0_{role}_{s}_a", f"g_{role}_{s}_s"):
+                at = seen[figure]
+                for o in mb.STAGES:
+                    level = which if o == s else "ref"
+                    assert float(at[f"vap_{o}", "dc"]) == az[f"azp_{level}_{o}"], (figure, o)
+                    assert float(at[f"van_{o}", "dc"]) == az[f"azn_{level}_{o}"], (figure, o)
+
+
+def test_gm_deck_drives_one_volt_differential_into_the_input_stage():
+    seen = _walk(mb.gm_deck("h.spice", "n.spice", mb.buffer_order(), 1.8, _az_levels()))
+    for s in mb.STAGES:
+        assert _drive(seen[f"g_input_{s}_s"]) == (0.5, 0.5, 180.0)
+        assert float(seen[f"g_input_{s}_s"]["vfbs", "acmag"]) == 0.0
+        assert _drive(seen[f"g_feedback_{s}_s"])[:2] == (0.0, 0.0)
+        assert float(seen[f"g_feedback_{s}_s"]["vfbs", "acmag"]) == 1.0
+
+
+def test_held_deck_drives_one_volt_differential_for_the_gain():
+    seen = _walk(mb.held_deck("h.spice", "n.spice", mb.buffer_order(), 1.8, _az_levels()))
+    for n in range(1, 7):
+        assert _drive(seen[f"gain_out_{n}"]) == (0.5, 0.5, 180.0)
+        assert float(seen[f"gain_out_{n}"]["vinj", "acmag"]) == 0.0
+        assert _drive(seen[f"loop_{n}"])[:2] == (0.0, 0.0)
+        assert float(seen[f"loop_{n}"]["vinj", "acmag"]) == 1.0
+
+
+def test_block_decks_set_the_input_sources_at_half_a_volt_each():
+    for deck in (mb.az_deck("h.spice", "n.spice", mb.buffer_order(), 1.8),
+                 mb.gm_deck("h.spice", "n.spice", mb.buffer_order(), 1.8, _az_levels()),
+                 mb.held_deck("h.spice", "n.spice", mb.buffer_order(), 1.8, _az_levels())):
+        sources = [l.split() for l in deck.splitlines() if re.match(r"^Vs[pn]\s", l)]
+        assert [t[5:] for t in sources] == [["ac", "0.5"], ["ac", "0.5", "180"]]
+
+
+# ngspice runs
+def _deck(body):
+    return "\n".join(["* spice() test", "V1 a 0 dc 2", "R1 a b 1k", "R2 b 0 1k"] + body + [".end", ""])
+
+
+def test_spice_returns_the_log_of_a_good_run(tmp_path):
+    log = mb.spice(str(tmp_path), "good", _deck([".control", "op", "let t = v(b)", 'echo "vb = $&t"', ".endc"]), 30)
+    assert read_figures(log, ["vb"])["vb"] == pytest.approx(1.0)
+    assert "vb = 1" in (tmp_path / "good.log").read_text()
+
+
+def test_spice_fails_on_a_deck_ngspice_rejects(tmp_path):
+    with pytest.raises(MeasureError, match="exit 1"):
+        mb.spice(str(tmp_path), "model", _deck(["M1 b a 0 0 nomodel w=1u l=1u", ".control", "op", ".endc"]), 30)
+
+
+def test_spice_fails_on_an_error_in_the_control_block(tmp_path):
+    # ngspice exits 0 here and prints the error
+    with pytest.raises(MeasureError, match="Error"):
+        mb.spice(str(tmp_path), "vector", _deck([".control", "op", "let t = v(nowhere)", 'echo "vb = $&t"', ".endc"]), 30)
+
+
+def test_spice_fails_on_a_run_past_its_time(tmp_path):
+    with pytest.raises(MeasureError, match="ran past"):
+        mb.spice(str(tmp_path), "long", _deck(["C1 b 0 1n", ".control", "tran 1p 1 0 1p", ".endc"]), 0.5)
+
+
+# the bench's own checks
+def _canned(delvto_blocks, delvto_rotating):
+    az = {name: 0.7 for name in mb.AZ_NAMES} | {"probe_delvto_v": delvto_blocks}
+    gm = {}
+    for s in mb.STAGES:
+        gm |= {f"g_input_{s}_s": 1.2e-4, f"g_feedback_{s}_s": -1.2e-4, f"i0_input_{s}_a": 1e-10,
+               f"i0_feedback_{s}_a": -1e-10, f"cg_{s}_f": 3e-13}
+    held = {f"{q}_{n}{u}": v for n in range(1, 7) for q, u, v in
+            (("gain_out", "", 10.0), ("gain_fb", "", 1.0), ("loop", "", 1e6), ("loop_100k", "", 0.8), ("cout", "_f", 1e-11))}
+    rotating = {"fbp_v": 0.04, "fbn_v": -0.04, "outp_v": 0.4, "outn_v": -0.4, "vin_v": 0.04,
+                "probe_delvto_v": delvto_rotating}
+
+    def lines(values):
+        return "".join(f"{k} = {v!r}\n" for k, v in values.items())
+
+    def spice(folder, name, text, timeout):
+        if name == "rotating":
+            return lines(rotating)
+        if name == "blocks_az":
+            return lines(az)
+        if name == "blocks_gm":
+            return lines(gm)
+        return lines(held)
+
+    return spice, lines({name: 0.0 for name in mb.MODEL_NAMES})
+
+
+@pytest.fixture
+def bench_env(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param dvdd = 1.8\n")
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+            "SIGNOFF_DIR": str(tmp_path)}
+
+
+def test_bench_runs_through_when_both_runs_draw_alike(bench_env, monkeypatch, capsys):
+    spice, model = _canned(3.1e-3, 3.1e-3)
+    monkeypatch.setattr(mb, "spice", spice)
+    monkeypatch.setattr(mb, "run_model", lambda folder, params: model)
+    assert mb.main(bench_env) == 0
+    assert "probe_delvto_rotating_mv = 3.100000" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("blocks, rotating", [(3.1e-3, 3.2e-3), (3.2e-3, 3.1e-3)])
+def test_bench_fails_when_the_runs_draw_different_mismatch(bench_env, monkeypatch, capsys, blocks, rotating):
+    spice, model = _canned(blocks, rotating)
+    monkeypatch.setattr(mb, "spice", spice)
+    monkeypatch.setattr(mb, "run_model", lambda folder, params: model)
+    assert mb.main(bench_env) == 1
+    assert "different mismatch" in capsys.readouterr().err
 
 
 # parameters
@@ -236,3 +386,54 @@ def test_model_fails_on_a_garbled_file(model_binary):
 def test_model_fails_on_an_unknown_name(model_binary):
     with pytest.raises(MeasureError, match="unknown"):
         _fails(model_binary, _params() + "gm_cm_d 1e-4\n")
+
+
+def _with(name, text):
+    """The parameter file with one value replaced by `text` as written."""
+    lines = _params().splitlines(True)
+    hits = [k for k, line in enumerate(lines) if line.split()[0] == name]
+    assert len(hits) == 1
+    lines[hits[0]] = f"{name} {text}\n"
+    return "".join(lines)
+
+
+@pytest.mark.parametrize("name, text", [("gm_cm_a", "1.2.3e-4"), ("vin", "0.04x"), ("os_cm_b", "1e-6-2e-6"),
+                                        ("loop_2", "1e"), ("cg_c", "."), ("beta_5", "nan"), ("vin", "0,04")])
+def test_model_fails_on_a_garbled_number(model_binary, name, text):
+    with pytest.raises(MeasureError, match=f"{name} = '{re.escape(text)}' is not a number"):
+        _fails(model_binary, _with(name, text))
+
+
+def test_model_fails_on_an_overflowing_number(model_binary):
+    with pytest.raises(MeasureError, match="vin = 1e999 is not finite"):
+        _fails(model_binary, _with("vin", "1e999"))
+
+
+def test_model_fails_on_a_line_of_three_words(model_binary):
+    with pytest.raises(MeasureError, match="line 40 .* not one name and one value"):
+        _fails(model_binary, _with("vin", "0.04 0.05"))
+
+
+def test_model_reads_every_plain_number_form(model_binary):
+    # loop gain 1e4 in six spellings leaves -0.01 %, as in the finite loop gain test
+    lines = _params().splitlines(True)
+    for spelling in ("1E4", "+1e+4", "10000", "10000.", ".1e5", "1e4"):
+        k = next(k for k, line in enumerate(lines) if line.startswith("loop_") and "e+09" in line)
+        lines[k] = f"{lines[k].split()[0]}\t{spelling}\n\n"
+    fig = _run(model_binary, "".join(lines))
+    assert fig["model_gain_err_pct"] == pytest.approx(-0.01, rel=1e-3)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("loop_1", "-1", "loop_1 = -1 is not a positive loop gain"),
+    ("loop_6", "0", "loop_6 = 0 is not a positive loop gain"),
+    ("gm_ref_b", "-1.2e-4", "gm_ref_b = -0.00012 is not a positive transconductance"),
+    ("cg_c", "-1e-15", "cg_c = -1e-15 is a negative capacitance"),
+    ("crossover_3", "0", "crossover_3 = 0 is not a positive frequency"),
+    ("cout_4", "-1e-11", "cout_4 = -1e-11 is not a positive capacitance"),
+    ("beta_2", "1.5", "beta_2 = 1.5 lies outside 0 to 1"),
+    ("vin", "-0.04", "vin = -0.04 is not a positive input"),
+])
+def test_model_fails_on_an_impossible_value(model_binary, name, value, message):
+    with pytest.raises(MeasureError, match=message):
+        _fails(model_binary, _with(name, value))
