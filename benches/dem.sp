@@ -73,6 +73,10 @@ meas tran outp_v avg vout from=$&tp0 to=$&tp1
 meas tran fbn_v avg vfb from=$&tn0 to=$&tn1
 meas tran outn_v avg vout from=$&tn0 to=$&tn1
 
+* step averages, for python/dem_post.py
+* Written before linearize, so that the post script integrates on the solver's own grid.
+wrdata dem_steps.txt vfb vout v(SYNC)
+
 * input currents
 let ip = i(Vinp)
 let in = i(Vinn)

@@ -118,6 +118,86 @@ def window_mean(t, y, start, stop, min_points=0):
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (stop - start))
 
 
+def read_record(path, names, min_rows=100):
+    """Columns of a wrdata file as arrays, time first, checked against the header's names
+    (case and spaces ignored). A time point that ngspice repeats at a breakpoint keeps its
+    last sample."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    with open(path, encoding="utf-8", errors="replace") as fh:
+        header = fh.readline().lower().split()
+    if header != [n.lower() for n in names]:
+        raise MeasureError(f"{path}: columns {header}, expected {list(names)}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as exc:
+        raise MeasureError(f"{path}: unreadable: {exc}") from exc
+    if data.shape[1] != len(names) or data.shape[0] < min_rows:
+        raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, expected "
+                           f"{min_rows} or more of {len(names)}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite sample")
+    data = data[np.concatenate((np.diff(data[:, 0]) > 0, [True]))]
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return data.T
+
+
+def step_means(t, y, start, count, step, settled, guard=0.0, min_points=20):
+    """(whole, settled): arrays of the time average of y over each of `count` steps of length
+    `step` from start, and over the `settled` seconds that end `guard` before each step's
+    end."""
+    if not (settled > 0 and guard >= 0 and settled + guard <= step):
+        raise MeasureError("the settled part must lie inside the step")
+    whole, late = [], []
+    for k in range(count):
+        stop = start + (k + 1) * step
+        whole.append(window_mean(t, y, stop - step, stop, min_points))
+        late.append(window_mean(t, y, stop - guard - settled, stop - guard, min_points))
+    return np.array(whole), np.array(late)
+
+
+def sync_grid_error(t, sync, start, numbers, step, threshold):
+    """Largest distance (s) between a SYNC edge and the step boundary it belongs to, for the
+    steps `numbers` (1 to 6) laid end to end from start, SYNC high in step 1 only.
+
+    Every boundary inside the record where SYNC must change needs an edge of that direction
+    within half a step, and no other edge may lie within the span. Raises MeasureError if
+    not, so a boundary taken one step off, or SYNC's edge taken as the wrong step, fails.
+    """
+    rises, falls = edges(t, sync, threshold)
+    before = (numbers[0] - 2) % 6 + 1
+    after = numbers[-1] % 6 + 1
+    sequence = [before] + list(numbers) + [after]
+    low, high = start - step / 2, min(start + (len(numbers) + 0.5) * step, t[-1])
+    worst = 0.0
+    for found, rising in ((rises, True), (falls, False)):
+        due = [start + k * step for k in range(len(numbers) + 1)
+               if (sequence[k + 1] == 1, sequence[k] == 1) == (rising, not rising)
+               and start + k * step <= t[-1]]
+        found = found[(found >= low) & (found <= high)]
+        if len(found) != len(due):
+            kind = "rising" if rising else "falling"
+            raise MeasureError(f"{len(found)} {kind} SYNC edges from {low * 1e6:.2f} to "
+                               f"{high * 1e6:.2f} us, expected {len(due)}")
+        for edge, boundary in zip(np.sort(found), due):
+            if abs(edge - boundary) > step / 2:
+                raise MeasureError(f"SYNC edge at {edge * 1e6:.3f} us, boundary at "
+                                   f"{boundary * 1e6:.3f} us")
+            worst = max(worst, abs(edge - boundary))
+    return worst
+
+
+def largest_step(levels):
+    """The largest change, in magnitude, between consecutive levels of a cycle, the wrap from
+    last to first included; returned with its sign."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or levels.size < 2 or not np.all(np.isfinite(levels)):
+        raise MeasureError("levels must be two or more finite numbers")
+    jumps = levels - np.roll(levels, 1)
+    return float(jumps[np.argmax(np.abs(jumps))])
+
+
 def settle_time(t, y, t0, final, band):
     """Time from t0 until y last leaves final +/- band (0 if it never leaves after t0).
 
