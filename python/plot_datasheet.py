@@ -5,8 +5,8 @@
 
 RUN is a finished `signoff run signoff/skylark_trio.toml` folder (build/signoff/skylark_trio).
 Draws, into DOC, offset_corners.png (offset and gain of every corner, CM and sample, from
-its values.csv), held_step.png (the held state 1 step at tt) and loop_gain.png (the loop
-gain of that state from the series injection). The plots generated here are committed.
+its values.csv), held_step.png (the held state 1 step at tt) and loop_gain.png (the main loop
+of held state 1 at the three corners, from the hloops bench's double injection). The plots generated here are committed.
 """
 import csv
 import os
@@ -16,7 +16,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import held_post  # noqa: E402
-from ppp_meas import MeasureError, step_spectrum  # noqa: E402
+import loop_margin  # noqa: E402
+from ppp_meas import MeasureError  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
@@ -67,16 +68,20 @@ def plot_held(run, doc, plt):
     fig.tight_layout()
     fig.savefig(os.path.join(doc, "held_step.png"))
 
-    f, fwd = step_spectrum(t, fbs, held_post.T_INJ - 1e-6, held_post.T_INJ + held_post.WIN)
-    _, ret = step_spectrum(t, fb, held_post.T_INJ - 1e-6, held_post.T_INJ + held_post.WIN)
-    loop = -ret / fwd
-    keep = (f >= 2e3) & (f <= 2e6)
+
+def plot_loop(run, doc, plt):
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=110, sharex=True)
-    a1.semilogx(f[keep], 20 * np.log10(np.abs(loop[keep])), linewidth=1)
+    for corner in CORNERS:
+        f, loop = loop_margin.load(os.path.join(run, "spec", "hloops", corner, "loop_main.txt"))
+        pm = loop_margin.margins(f, loop)["pm_deg"]
+        phase = np.degrees(np.unwrap(np.angle(loop)))
+        phase -= 360 * np.ceil((phase[0] - 180) / 360)
+        a1.semilogx(f, 20 * np.log10(np.abs(loop)), linewidth=1, label=f"{corner}, {pm:.1f} deg")
+        a2.semilogx(f, phase, linewidth=1)
     a1.axhline(0, color="grey", linewidth=0.8)
     a1.set_ylabel("|T| (dB)")
-    a1.set_title("Loop gain, held state 1 at +40 mV (tt, extracted core, injection at FB)", fontsize=9)
-    a2.semilogx(f[keep], np.degrees(np.unwrap(np.angle(loop[keep]))), linewidth=1)
+    a1.set_title("Main loop gain, held state 1 (extracted core, double injection at FB)", fontsize=9)
+    a1.legend(fontsize=7)
     a2.axhline(-180, color="grey", linewidth=0.8)
     a2.set_ylabel("phase (deg)")
     a2.set_xlabel("frequency (Hz)")
@@ -98,6 +103,7 @@ def main(argv):
     try:
         plot_corners(run, doc, plt)
         plot_held(run, doc, plt)
+        plot_loop(run, doc, plt)
     except (MeasureError, OSError, KeyError, ValueError) as exc:
         print(f"plot_datasheet: {exc}", file=sys.stderr)
         return 1
