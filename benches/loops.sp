@@ -245,10 +245,110 @@ Igbn 0 xg.gbn dc 0 ac 0
 Iip 0 ip dc 0 ac 0
 Iin 0 in dc 0 ac 0
 
-* starting point
-.nodeset v(xg.fp)=0.25 v(xg.fn)=0.25 v(xg.gbp)=1.1 v(xg.gbn)=1.1 v(op)=1.5 v(on)=1.5 v(azp)=0.8 v(azn)=0.8 v(cmc)={vdd-1.25} v(cmi)={vdd-1.25}
-.nodeset v(ip)=1.5 v(in)=1.5 v(xi.dyc)={vdd-0.3} v(xi.cmfb)=0.8 v(xi.ex)=0.9 v(xi.fa)={vdd-0.4} v(xi.fb)={vdd-0.4}
-.nodeset v(xi.pbi)={vdd-1.1} v(ibpi)={vdd-1.5} v(xg.pb)={vdd-1.05} v(ibpg)={vdd-1.65} v(xg.lp)={vdd-0.4} v(xg.ln)={vdd-0.4} v(tail)=1.9
+* ==============================================================================
+* Starting point at each corner
+* ==============================================================================
+* Without these every op and ac fell back from dynamic to true gmin stepping (about
+* 3,000 to 4,000 iterations each). Values are from each corner's own operating point.
+* pick() tells the corners apart by vdd and dvdd, in the order tt, ss_cold, ff_hot,
+* x_ss_cold, x_ff_hot (the last two from benches/crossings.toml).
+.func pick(t, s, f, xs, xf) {vdd < 4 ? (dvdd < 1.8 ? s : xf) : (vdd < 5.2 ? t : (dvdd > 1.8 ? f : xs))}
+.param ns_f     = {pick(0.22, 0.21, 0.21, 0.17, 0.24)}
+.param ns_gb    = {pick(1.10, 1.21, 0.93, 1.15, 0.97)}
+.param ns_bd    = {pick(0.87, 0.97, 0.74, 0.98, 0.73)}
+.param ns_bt    = {pick(1.91, 1.73, 1.80, 2.09, 1.43)}
+.param ns_at    = {pick(2.01, 2.16, 1.77, 2.14, 1.80)}
+.param ns_sa    = {pick(1.84, 2.00, 1.60, 2.00, 1.60)}
+.param ns_pb    = {pick(3.95, 1.80, 4.67, 4.30, 2.16)}
+.param ns_lp    = {pick(4.58, 2.56, 5.10, 5.18, 2.49)}
+.param ns_x     = {pick(1.50, 1.64, 1.39, 1.23, 1.83)}
+.param ns_tail  = {pick(1.87, 2.07, 1.60, 2.07, 1.60)}
+.param ns_xc    = {pick(0.16, 0.06, 5.38, 0.06, 2.90)}
+.param ns_cmaz  = {pick(0.80, 0.87, 0.75, 0.66, 0.98)}
+.param ns_cm    = {pick(3.78, 1.64, 4.47, 4.14, 1.97)}
+.param ns_ib    = {pick(0.86, 0.96, 0.72, 0.96, 0.72)}
+.param ns_n0    = {pick(0.38, 0.27, 0.49, 0.33, 0.43)}
+.param ns_p0    = {pick(4.62, 2.68, 5.04, 5.18, 2.54)}
+.param ns_vbnc  = {pick(1.31, 1.28, 1.29, 1.36, 1.21)}
+.param ns_vbp   = {pick(3.88, 1.74, 4.57, 4.24, 2.07)}
+.param ns_vbpc  = {pick(3.49, 1.40, 4.11, 3.89, 1.62)}
+.param ns_oa    = {pick(3.81, 1.67, 4.50, 4.17, 2.00)}
+.param ns_ob    = {pick(0.91, 1.00, 0.79, 1.02, 0.79)}
+.param ns_otl   = {pick(0.52, 0.53, 0.56, 0.24, 0.89)}
+.param ns_oto   = {pick(0.53, 0.44, 0.64, 0.44, 0.64)}
+.param ns_bn    = {pick(0.91, 1.00, 0.79, 1.00, 0.79)}
+.param ns_bno   = {pick(1.01, 1.08, 0.91, 1.08, 0.91)}
+.param ns_bpg   = {pick(3.34, 1.14, 4.09, 3.82, 1.42)}
+.param ns_bpi   = {pick(4.00, 2.00, 4.48, 4.48, 2.00)}
+.param ns_bpo   = {pick(3.75, 1.62, 4.43, 4.12, 1.93)}
+.param ns_iz    = {pick(1.67, 1.00, 0.32, 1.83, 0.28)}
+.param ns_out2  = {pick(1.47, 1.14, 0.08, 1.24, 0.07)}
+.param ns_m2    = {pick(2.50, 1.50, 0.25, 2.75, 0.24)}
+.param ns_tl2   = {pick(1.30, 0.44, 0.00, 1.42, 0.00)}
+.param ns_az    = {pick(0.74, 0.79, 0.63, 0.73, 0.79)}
+.param ns_fa    = {pick(4.70, 2.69, 5.21, 5.26, 2.63)}
+.param ns_icm   = {pick(0.82, 0.93, 0.67, 0.93, 0.67)}
+.param ns_bni   = {pick(1.07, 1.18, 0.92, 1.13, 0.98)}
+.param ns_bpj   = {pick(3.48, 1.31, 4.20, 3.91, 1.58)}
+.param ns_sw    = {pick(2.50, 1.50, 0.33, 2.75, 0.27)}
+
+* held assemblies and ppp_out alone
+.nodeset v(xc1.op_a)={ns_x} v(xc1.on_a)={ns_x} v(xc1.tail_a)={ns_tail} v(xc1.izp_a)={ns_iz} v(xc1.izn_a)={ns_iz}
+.nodeset v(xc1.op_b)={ns_x} v(xc1.on_b)={ns_x} v(xc1.tail_b)={ns_tail} v(xc1.izp_b)={ns_iz} v(xc1.izn_b)={ns_iz}
+.nodeset v(xc1.op_c)={ns_xc} v(xc1.on_c)={ns_xc} v(xc1.tail_c)={ns_tail} v(xc1.izp_c)={ns_iz} v(xc1.izn_c)={ns_iz}
+.nodeset v(xc1.x1)={ns_x} v(xc1.x2)={ns_x} v(xc1.vcmx)={ns_x} v(xc1.vcmaz)={ns_cmaz} v(c1cmxo)={ns_cm} v(c1ibias)={ns_ib}
+.nodeset v(xc1.xbias.n0)={ns_n0} v(xc1.xbias.n1)={ns_n0} v(xc1.xbias.p0)={ns_p0} v(xc1.xbias.vbnc)={ns_vbnc} v(xc1.xbias.vbp)={ns_vbp} v(xc1.xbias.vbpc)={ns_vbpc}
+.nodeset v(xc1.ibn_ga)={ns_bn} v(xc1.ibn_gb)={ns_bn} v(xc1.ibn_gc)={ns_bn} v(xc1.ibn_ia)={ns_bno} v(xc1.ibn_ib)={ns_bno} v(xc1.ibn_ic)={ns_bno} v(xc1.ibn_cm)={ns_bno} v(xc1.ibn_out)={ns_bno}
+.nodeset v(xc1.ibp_ga)={ns_bpg} v(xc1.ibp_gb)={ns_bpg} v(xc1.ibp_gc)={ns_bpg} v(xc1.ibp_ia)={ns_bpi} v(xc1.ibp_ib)={ns_bpi} v(xc1.ibp_ic)={ns_bpi} v(xc1.ibp_cm)={ns_bpo} v(xc1.ibp_out)={ns_bpo}
+.nodeset v(xc1.xout.a)={ns_oa} v(xc1.xout.dd)={ns_oa} v(xc1.xout.b)={ns_ob} v(xc1.xout.d1)={ns_ob} v(xc1.xout.mn)={ns_x} v(xc1.xout.mp)={ns_x} v(xc1.xout.tl)={ns_otl}
+.nodeset v(xc2.op_a)={ns_x} v(xc2.on_a)={ns_x} v(xc2.tail_a)={ns_tail} v(xc2.izp_a)={ns_iz} v(xc2.izn_a)={ns_iz}
+.nodeset v(xc2.op_b)={ns_x} v(xc2.on_b)={ns_x} v(xc2.tail_b)={ns_tail} v(xc2.izp_b)={ns_iz} v(xc2.izn_b)={ns_iz}
+.nodeset v(xc2.op_c)={ns_xc} v(xc2.on_c)={ns_xc} v(xc2.tail_c)={ns_tail} v(xc2.izp_c)={ns_iz} v(xc2.izn_c)={ns_iz}
+.nodeset v(xc2.x1)={ns_x} v(xc2.x2)={ns_x} v(xc2.vcmx)={ns_x} v(xc2.vcmaz)={ns_cmaz} v(c2cmxo)={ns_cm} v(c2ibias)={ns_ib}
+.nodeset v(xc2.xbias.n0)={ns_n0} v(xc2.xbias.n1)={ns_n0} v(xc2.xbias.p0)={ns_p0} v(xc2.xbias.vbnc)={ns_vbnc} v(xc2.xbias.vbp)={ns_vbp} v(xc2.xbias.vbpc)={ns_vbpc}
+.nodeset v(xc2.ibn_ga)={ns_bn} v(xc2.ibn_gb)={ns_bn} v(xc2.ibn_gc)={ns_bn} v(xc2.ibn_ia)={ns_bno} v(xc2.ibn_ib)={ns_bno} v(xc2.ibn_ic)={ns_bno} v(xc2.ibn_cm)={ns_bno} v(xc2.ibn_out)={ns_bno}
+.nodeset v(xc2.ibp_ga)={ns_bpg} v(xc2.ibp_gb)={ns_bpg} v(xc2.ibp_gc)={ns_bpg} v(xc2.ibp_ia)={ns_bpi} v(xc2.ibp_ib)={ns_bpi} v(xc2.ibp_ic)={ns_bpi} v(xc2.ibp_cm)={ns_bpo} v(xc2.ibp_out)={ns_bpo}
+.nodeset v(xc2.xout.a)={ns_oa} v(xc2.xout.dd)={ns_oa} v(xc2.xout.b)={ns_ob} v(xc2.xout.d1)={ns_ob} v(xc2.xout.mn)={ns_m2} v(xc2.xout.mp)={ns_m2} v(xc2.xout.tl)={ns_tl2} v(c2out)={ns_out2}
+.nodeset v(xoout.a)={ns_oa} v(xoout.dd)={ns_oa} v(xoout.b)={ns_ob} v(xoout.d1)={ns_ob} v(xoout.mn)=1.5 v(xoout.mp)=1.5 v(xoout.tl)={ns_oto} v(o_ibn)={ns_bno} v(o_ibp)={ns_bpo}
+
+* core stages, plain numbers
+* The extracted core names its stage nets xgma_fp, the schematic core of the crossings
+* xgma.fp. ngspice skips a nodeset on a missing net only when its value is a plain number
+* (a {param} there is a syntax error), so both sets are written as numbers. The first
+* set lies between the values of tt, ss_cold and ff_hot, and Newton converges at all
+* three. The second holds x_ss_cold's values, and x_ff_hot still needs dynamic gmin
+* stepping.
+.nodeset v(xc1.xcore.xgma_fp)=0.21 v(xc1.xcore.xgma_fn)=0.21 v(xc1.xcore.xgma_vr)=0.21 v(xc1.xcore.xgma_gbp)=1.15 v(xc1.xcore.xgma_gbn)=1.15 v(xc1.xcore.xgma_bdp)=0.92 v(xc1.xcore.xgma_bdn)=0.92
+.nodeset v(xc1.xcore.xgma_btp)=1.9 v(xc1.xcore.xgma_btn)=1.9 v(xc1.xcore.xgma_at)=2.08 v(xc1.xcore.xgma_sa1)=1.9 v(xc1.xcore.xgma_sa2)=1.9
+.nodeset v(xc1.xcore.xgmb_fp)=0.21 v(xc1.xcore.xgmb_fn)=0.21 v(xc1.xcore.xgmb_vr)=0.21 v(xc1.xcore.xgmb_gbp)=1.15 v(xc1.xcore.xgmb_gbn)=1.15 v(xc1.xcore.xgmb_bdp)=0.92 v(xc1.xcore.xgmb_bdn)=0.92
+.nodeset v(xc1.xcore.xgmb_btp)=1.9 v(xc1.xcore.xgmb_btn)=1.9 v(xc1.xcore.xgmb_at)=2.08 v(xc1.xcore.xgmb_sa1)=1.9 v(xc1.xcore.xgmb_sa2)=1.9
+.nodeset v(xc1.xcore.xgmc_fp)=0.15 v(xc1.xcore.xgmc_fn)=0.15 v(xc1.xcore.xgmc_vr)=0.21 v(xc1.xcore.xgmc_gbp)=1.5 v(xc1.xcore.xgmc_gbn)=1.5 v(xc1.xcore.xgmc_bdp)=0.92 v(xc1.xcore.xgmc_bdn)=0.92
+.nodeset v(xc1.xcore.xgmc_btp)=1.9 v(xc1.xcore.xgmc_btn)=1.9 v(xc1.xcore.xgmc_at)=2.08 v(xc1.xcore.xgmc_sa1)=1.9 v(xc1.xcore.xgmc_sa2)=1.9
+.nodeset v(xc2.xcore.xgma_fp)=0.21 v(xc2.xcore.xgma_fn)=0.21 v(xc2.xcore.xgma_vr)=0.21 v(xc2.xcore.xgma_gbp)=1.15 v(xc2.xcore.xgma_gbn)=1.15 v(xc2.xcore.xgma_bdp)=0.92 v(xc2.xcore.xgma_bdn)=0.92
+.nodeset v(xc2.xcore.xgma_btp)=1.9 v(xc2.xcore.xgma_btn)=1.9 v(xc2.xcore.xgma_at)=2.08 v(xc2.xcore.xgma_sa1)=1.9 v(xc2.xcore.xgma_sa2)=1.9
+.nodeset v(xc2.xcore.xgmb_fp)=0.21 v(xc2.xcore.xgmb_fn)=0.21 v(xc2.xcore.xgmb_vr)=0.21 v(xc2.xcore.xgmb_gbp)=1.15 v(xc2.xcore.xgmb_gbn)=1.15 v(xc2.xcore.xgmb_bdp)=0.92 v(xc2.xcore.xgmb_bdn)=0.92
+.nodeset v(xc2.xcore.xgmb_btp)=1.9 v(xc2.xcore.xgmb_btn)=1.9 v(xc2.xcore.xgmb_at)=2.08 v(xc2.xcore.xgmb_sa1)=1.9 v(xc2.xcore.xgmb_sa2)=1.9
+.nodeset v(xc2.xcore.xgmc_fp)=0.15 v(xc2.xcore.xgmc_fn)=0.15 v(xc2.xcore.xgmc_vr)=0.21 v(xc2.xcore.xgmc_gbp)=1.5 v(xc2.xcore.xgmc_gbn)=1.5 v(xc2.xcore.xgmc_bdp)=0.92 v(xc2.xcore.xgmc_bdn)=0.92
+.nodeset v(xc2.xcore.xgmc_btp)=1.9 v(xc2.xcore.xgmc_btn)=1.9 v(xc2.xcore.xgmc_at)=2.08 v(xc2.xcore.xgmc_sa1)=1.9 v(xc2.xcore.xgmc_sa2)=1.9
+.nodeset v(xc1.xcore.xgma.fp)=0.17 v(xc1.xcore.xgma.fn)=0.17 v(xc1.xcore.xgma.vr)=0.17 v(xc1.xcore.xgma.gbp)=1.15 v(xc1.xcore.xgma.gbn)=1.15 v(xc1.xcore.xgma.bdp)=0.98 v(xc1.xcore.xgma.bdn)=0.98
+.nodeset v(xc1.xcore.xgma.btp)=2.09 v(xc1.xcore.xgma.btn)=2.09 v(xc1.xcore.xgma.at)=2.14 v(xc1.xcore.xgma.sa1)=2.0 v(xc1.xcore.xgma.sa2)=2.0
+.nodeset v(xc1.xcore.xgmb.fp)=0.17 v(xc1.xcore.xgmb.fn)=0.17 v(xc1.xcore.xgmb.vr)=0.17 v(xc1.xcore.xgmb.gbp)=1.15 v(xc1.xcore.xgmb.gbn)=1.15 v(xc1.xcore.xgmb.bdp)=0.98 v(xc1.xcore.xgmb.bdn)=0.98
+.nodeset v(xc1.xcore.xgmb.btp)=2.09 v(xc1.xcore.xgmb.btn)=2.09 v(xc1.xcore.xgmb.at)=2.14 v(xc1.xcore.xgmb.sa1)=2.0 v(xc1.xcore.xgmb.sa2)=2.0
+.nodeset v(xc1.xcore.xgmc.fp)=0.06 v(xc1.xcore.xgmc.fn)=0.06 v(xc1.xcore.xgmc.vr)=0.17 v(xc1.xcore.xgmc.gbp)=2.07 v(xc1.xcore.xgmc.gbn)=2.07 v(xc1.xcore.xgmc.bdp)=0.98 v(xc1.xcore.xgmc.bdn)=0.98
+.nodeset v(xc1.xcore.xgmc.btp)=2.09 v(xc1.xcore.xgmc.btn)=2.09 v(xc1.xcore.xgmc.at)=2.14 v(xc1.xcore.xgmc.sa1)=2.0 v(xc1.xcore.xgmc.sa2)=2.0
+.nodeset v(xc2.xcore.xgma.fp)=0.17 v(xc2.xcore.xgma.fn)=0.17 v(xc2.xcore.xgma.vr)=0.17 v(xc2.xcore.xgma.gbp)=1.15 v(xc2.xcore.xgma.gbn)=1.15 v(xc2.xcore.xgma.bdp)=0.98 v(xc2.xcore.xgma.bdn)=0.98
+.nodeset v(xc2.xcore.xgma.btp)=2.09 v(xc2.xcore.xgma.btn)=2.09 v(xc2.xcore.xgma.at)=2.14 v(xc2.xcore.xgma.sa1)=2.0 v(xc2.xcore.xgma.sa2)=2.0
+.nodeset v(xc2.xcore.xgmb.fp)=0.17 v(xc2.xcore.xgmb.fn)=0.17 v(xc2.xcore.xgmb.vr)=0.17 v(xc2.xcore.xgmb.gbp)=1.15 v(xc2.xcore.xgmb.gbn)=1.15 v(xc2.xcore.xgmb.bdp)=0.98 v(xc2.xcore.xgmb.bdn)=0.98
+.nodeset v(xc2.xcore.xgmb.btp)=2.09 v(xc2.xcore.xgmb.btn)=2.09 v(xc2.xcore.xgmb.at)=2.14 v(xc2.xcore.xgmb.sa1)=2.0 v(xc2.xcore.xgmb.sa2)=2.0
+.nodeset v(xc2.xcore.xgmc.fp)=0.06 v(xc2.xcore.xgmc.fn)=0.06 v(xc2.xcore.xgmc.vr)=0.17 v(xc2.xcore.xgmc.gbp)=2.07 v(xc2.xcore.xgmc.gbn)=2.07 v(xc2.xcore.xgmc.bdp)=0.98 v(xc2.xcore.xgmc.bdn)=0.98
+.nodeset v(xc2.xcore.xgmc.btp)=2.09 v(xc2.xcore.xgmc.btn)=2.09 v(xc2.xcore.xgmc.at)=2.14 v(xc2.xcore.xgmc.sa1)=2.0 v(xc2.xcore.xgmc.sa2)=2.0
+
+* single stage
+.nodeset v(xg.fp)={ns_f} v(xg.fn)={ns_f} v(xg.vr)={ns_f} v(xg.gbp)={ns_gb} v(xg.gbn)={ns_gb} v(xg.pb)={ns_pb} v(xg.lp)={ns_lp} v(xg.ln)={ns_lp}
+.nodeset v(xg.bdp)={ns_bd} v(xg.bdn)={ns_bd} v(xg.btp)={ns_bt} v(xg.btn)={ns_bt} v(xg.at)={ns_at} v(xg.sa1)={ns_sa} v(xg.sa2)={ns_sa} v(tail)={ns_tail}
+.nodeset v(op)=1.5 v(on)=1.5 v(ip)=1.5 v(in)=1.5 v(azp)={ns_az} v(azn)={ns_az} v(cmc)={ns_cm} v(cmi)={ns_cm} v(xs.mn)={ns_sw} v(xs.mp)={ns_sw}
+.nodeset v(xi.dyc)={ns_fa} v(xi.fa)={ns_fa} v(xi.fb)={ns_fa} v(xi.cmfb)={ns_icm} v(xi.ex)=0.95 v(xi.pbi)={ns_vbp}
+.nodeset v(ibng)={ns_bn} v(ibpg)={ns_bpg} v(ibni)={ns_bni} v(ibpi)={ns_bpj}
 .options reltol=1e-6 abstol=1e-14
 
 .control
