@@ -153,6 +153,57 @@ in the order met:
   around it. The stage was not adopted, and the first cut's stage and bias stay. The
   attempt's gain figures are in signoff/pending (skylark_trio:spec:gain).
 
+## ppp_gm and ppp_bias, the gain row's fourth attempt: drain levels that follow the tail
+Seen while holding the input pair's Vsd over the CM range (schematic, runs build/sim/s4_*
+in a separate clone). Each input device now drains into its own level, held one NMOS Vgs
+below the tail by a booster and a follower, and a second fold carries the follower's
+current to the old fold nodes. The bias tail got two cascodes with their wells on their
+sources. Its failures, in the order met:
+- A follower alone, gate on the tail, needed 0.64 V of Vgs at ff_hot, more than the tail's
+  0.61 V at CM 0. A wide, short follower left the pair 0.30 V, and the drain level's
+  13 kOhm let the pair's output conductance take 3 to 6% of gm, 3% more at CM 0 than at
+  REF (gm_dc, ff_hot). Fix: a booster holds the drain level.
+- A reference from a replica pair drained to VSS drifted 55 mV over CM by the replica's
+  DIBL, and a booster with its mirror on VSS moved its offset by 15 mV, since its input
+  devices' Vsd differed by up to 3.7 V. Fix: the reference is an NMOS diode from the tail
+  (57 nA), and the booster's mirror sits on the drain level.
+- The second fold's current source took 1.8% of the signal through its output
+  conductance, a share that moved 0.2% with the follower's current over CM. Fix: the
+  sources are cascoded from ibk, and the second-fold cascodes take a gate 0.3 V lower
+  (ibp).
+- A 40/4 booster mirror put a pole near 3.5 MHz (49 deg). Fix: 10/1 mirror devices.
+- In the chip at ss_cold the gain read -1.4%: a 40 mV input unbalances the pair by
+  3.5 uA at -40 C, and the followers (3 uA) turned off. Larger drain sinks alone then
+  overfilled the fold nodes (-6.4%), because the second fold's source, the sinks and the
+  booster tails come from three mirrors. Fix: sinks of 13 uA, sources of 12 uA and
+  booster tails of 0.4 uA, so that the second fold carries the pair's current less 0.2
+  to 0.6 uA.
+- With the booster capacitors to VSS the 0.4 uA boosters slewed for about 3 us after each
+  1 V CM step, the tail lagged, and each such step took 2.4 pC from INN: offset 115 uV at
+  ff_hot, cmtop 0. Fix: the capacitors go to the tail, so that the follower gates move
+  with the step: 15.6 uV.
+- gm_dc's operating point at ss_cold failed once those capacitors sat on the tail (its
+  transient fallback). Nodesets for dn and dp in the bench fixed it.
+- Not fixed: the tail current still falls 0.02 to 0.06% from 1.0 V to VDD - 0.8 V (bias
+  bench), because the middle node must rise with the tail at the top of the CM range and
+  the mirror device's drain follows it through the upper cascode by 8 to 16 mV. It sets
+  the gain at cmtop 1 to -0.073% (ff_hot) and -0.067% (tt). A regulated upper cascode (an
+  NMOS pair on ta and p0 and a follower to the cascode's gate, 87 deg) held the tail within
+  0.001% and gave -0.042% and -0.026% there, but the chip then found no operating point at
+  ss_cold (every stepping method and the transient start failed), and with the follower's
+  p-well on VSS, which did start, the regulator sat at its rail. It was not adopted.
+- Where it stands (schematic, no mismatch, build/s4_work_sch.toml in the separate clone):
+  gm moves within -0.018 to +0.000% from REF to either CM end at the five corners
+  (gm_dc), and dem gives -0.045% (ff_hot, CM 0), -0.073% (ff_hot, CM top), -0.025% and
+  -0.067% (tt) and -0.009% and -0.049% (ss_cold), with the offset within -3.9 to +15.6 uV.
+  held at ff_hot, state 1: 85.0 deg, ring 0.015%, 76 kHz. The stage draws 56 uA against
+  29, the chip 290.7 uA at tt, and the noise at ff_hot rose from 57.9 to 83.0 nV/rtHz,
+  mostly from the second fold's sources, the drain sinks and the boosters. It was not
+  adopted: the drawn core does not follow it yet (new devices in isolated p-wells), and
+  it was run with no mismatch and not on the extracted core. The patch is
+  doc/gain_fourth_attempt.patch.
+
+
 ## ppp_core layout: first drafts of the Magic script
 Seen in `make layout` and `signoff run signoff/ppp_core.toml` while drawing the core:
 - A helper procedure named `snap` replaced Magic's own command of that name. Renamed.
