@@ -248,3 +248,104 @@ The three cases raised on the first cut are covered as follows.
      - ``loops`` prints that loop's margin in SHT, NUL and open, each a project row.
      - ``loops`` (rows azcm_loop_sht, azcm_loop_nul, azcm_loop_open)
      - Met: the loops bench did not run in that sign-off run (its single-stage assemblies lacked ppp_gm and ppp_sw once the core was extracted); mended in the configuration, and the figures of the first cut's CI run stand: SHT >= 65.3, NUL >= 126.8, open >= 65.2 deg.
+
+5. Third review (F18 to F27)
+============================
+
+The third review read the drawn core, the model and the landed circuit's own figures.
+Its findings are covered as follows. "Work tree" runs are ``signoff sim`` or
+``signoff run`` in the development tree on 2026-12-23, named by their run folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 22 20 21
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result
+   * - F18
+     - A ring that the loop-gain readout cannot see: the third attempt's stage rang at
+       7.2 MHz in a held state, and no bench measured the loops that the held chip closes
+     - high
+     - Every loop of held state 1 is measured in the chip's held assembly with the
+       integrators on transistors, by double injection where the loop passes a line
+       between blocks and by two current injections inside a leaf, to 50 MHz.
+     - ``hloops`` (rows held_loops_pm and held_loops_gm; crossings.toml at ss, -40 C, 5.5 V)
+     - Met in the work tree (build/sim/hl_*, extracted core): lowest phase margin 60.5 deg
+       (a fold booster, at ss, -40 C, 5.5 V), smallest gain margin 16.7 dB (stage C's
+       auto-zero loop, ff_hot); main loop 82.9 to 84.5 deg with 20.1 to 21.9 dB. No loop
+       crosses 0 dB near 8.4 MHz, and held_ring reads 0.0073% at ff_hot. States 2 to 6 are
+       not run (signoff/pending, held_loops_states).
+   * - F19
+     - The gm budget cannot be met with a 12 uA tail, and the stretch noise row reads
+       57.2 nV/rtHz at ff_hot
+     - medium
+     - The tail is to be chosen with the noise row in view, up to 30 uA.
+     - ``noise``; ``gm_dc``
+     - Not yet done: the tail stays at 12 uA (signoff/pending, budget_gm and noise_stretch).
+   * - F20
+     - The stages match worse than the DEM budget allows
+     - medium
+     - Analysis of the devices that set the mismatch, then sizing and layout.
+     - the model bench's mismatches and DEM residual; ``dem`` prints ripple_out_pct
+     - Not yet done: model_dem_residual 0.0041 and 0.0068% against 0.005% (signoff/pending).
+       ``dem`` now prints the step-to-step ripple at OUT.
+   * - F21
+     - Offset and gain were run at the three locked corners only
+     - high
+     - Both range crossings are corners of signoff/crossings.toml, with ``dem`` at both CMs
+       and two mismatch samples (signoff runs no fewer), in CI.
+     - crossings.toml (rows offset_crossings, gain_crossings)
+     - Offset met, -5.8 to +25.2 uV. Gain missed: -0.168 to -0.041% at ff, 125 C, 3.0 V and
+       +0.122 to +0.139% at ss, -40 C, 5.5 V (build/signoff/crossings_try, extracted core;
+       signoff/pending).
+   * - F22
+     - A new feedback stage takes its sense gate's charge from the tap while PHO is open
+     - medium
+     - Not yet cured. ``dem`` reads the term from its own waveform, step by step.
+     - ``dem`` (boundary_term_pct, boundary_loss_stepN_pct)
+     - Missed: 0.061 to 0.065% lost in each of steps 2, 4 and 6, 0.032% of gain at tt and
+       0.031% at ff_hot (build/sim/dp_tt, dp_ff, no mismatch) against 0.02%. Steps 1, 3
+       and 5 lose under 0.0005%. Cured alone it would raise the ff_hot gain error to about
+       +0.145% (signoff/pending, budget_boundary_charge).
+   * - F23
+     - A tail chosen for noise after the stage is redrawn undoes the redraw
+     - medium
+     - The tail is chosen in the same attempt as the constant-Vds stage, before the core
+       is redrawn, with ppp_out's Miller capacitors scaled to keep the crossover.
+     - ``held`` bandwidth and phase margin at the corners and crossings after the change
+     - Not yet done: the fourth attempt kept the 12 uA tail, and the core is not redrawn
+       (signoff/pending, budget_gm_tail, core_redraw).
+   * - F24
+     - The nulling range shrinks as gm grows
+     - medium
+     - The aux tail and gm_aux scale with the main gm.
+     - ``gm_dc`` nulling range at the five corners
+     - With the tail unchanged the range holds: 16.9 to 30.4 mV for the fourth attempt
+       (gm_dc, schematic, separate clone); the adopted stage gives 16.3 mV at ss_cold.
+   * - F25
+     - The divider's matching costs a pole at the crossover, and the boundary charge was
+       budgeted twice
+     - low
+     - The gain at OUT is stated with the divider's spread; the divider is drawn with its
+       pole at least ten times the crossover.
+     - the drawn divider's own configuration
+     - Not yet done: the divider is a schematic.
+   * - F26
+     - A per-sample matching target moves with every redraw
+     - medium
+     - The stage-mismatch target is statistical, from at least 20 draws outside CI.
+     - a mismatch run outside CI with its table in doc/
+     - Not yet done (signoff/pending, model_dem_residual).
+   * - F27
+     - The loops that ring were left out of the .ac assembly, and the new rows cost CPU
+     - medium
+     - The loop deck keeps the integrators on transistors, their DC point set by 1e12 H and
+       a source across each holding C_AZ; out_cm2_width reruns a short output-stage deck.
+     - ``hloops``; ``outloop`` (row out_loop, fault out_cm2_width)
+     - hloops takes 39 to 52 CPU-seconds a corner. out_cm2_width reads 8.2 deg on outloop
+       (62 to 64 deg clean). bias_tail_b_fingers still reruns the whole model bench, since
+       a split would cost more (signoff/pending, faults_short_benches).
