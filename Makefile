@@ -42,6 +42,7 @@ demo: setup build
 signoff: setup build
 	signoff run signoff/ppp_core.toml
 	signoff run signoff/skylark_trio.toml
+	signoff run signoff/crossings.toml
 
 BLOCK_BENCHES := bias:bias bias:bias_su core:gm_dc core:az_tran core:az_loops \
 	out:out_loop out:cmfb_ac out:out_hold out:out_idd out:out_held seq:ls_cross seq:seq_tran

@@ -35,24 +35,28 @@ file; levels `ppp_core` (the block to be drawn), `ppp_analog`, `skylark_trio`.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit bf0c7c9 on 2026-12-22
-(`.ci/run`: `signoff run` on signoff/ppp_core.toml and signoff/skylark_trio.toml side by
-side, both SIGNOFF OPEN, exit 0), on the extracted core, over the three locked corners,
-both input common modes and three mismatch samples where the row asks for them. signoff
-labels the analog figures "schematic" because the configuration is of kind models; the
-core in them is the extracted one. The clean-clone run of 506e7cc, which changed only post
-scripts' shared helpers, gave every figure the same.
+The figures below come from the clean-clone CI run of commit a8ea04e on 2026-12-23
+(`.ci/run`: `signoff run` on signoff/ppp_core.toml, signoff/skylark_trio.toml and
+signoff/crossings.toml, all three SIGNOFF OPEN, exit 0), on the extracted core, over the
+three locked corners (the crossings where a row says so), both input common modes and
+three mismatch samples where the row asks for them (two at the crossings). signoff labels
+the analog figures "schematic" because the configurations are of kind models; the core in
+them is the extracted one. Every figure is taken from that run's spec/table.md.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
 | offset, DEM-cycle average (from OUT) | +/-50 uV | +21.6 uV (-4.7 to +21.6) | ff_hot cmtop 0, sample 1 | met |
-| gain: FB over input, less one | +/-0.1% | +0.116% (-0.050 to +0.116) | ff_hot cmtop 0, sample 3 | **not met**: pending after three attempts |
+| gain: FB over input, less one | +/-0.1% | +0.116% (-0.050 to +0.116) | ff_hot cmtop 0, sample 3 | **not met**: pending after four attempts |
+| offset_crossings, gain_crossings (the project's own, crossings.toml) | +/-50 uV, +/-0.1% | +25.2 uV (-5.8 to +25.2); -0.168% (-0.168 to +0.139) | ff, 125 C, 3.0 V, CM 0, sample 1 | offset met; gain **not met** |
 | function_tt, gain at typical | 9.9 to 10.1 V/V | 9.9908 to 10.0056 | tt, both CMs | met |
 | function, every corner | 9.9 to 10.1 V/V | 9.9899 to 10.017 | ff_hot cmtop 0 | met |
 | phase margin, each held state | >= 50 deg | 83.4 deg (83.4 to 84.8) | ss_cold | met |
 | closed-loop bandwidth, each held state | >= 40 kHz | 76.5 kHz (76.5 to 83.6) | ff_hot | met |
 | settling to 0.01%, each held state | <= 100 us | 21.8 us (18.0 to 21.8) | | met |
-| internal loops' phase margin | >= 45 deg | 60.0 deg (60.0 to 112.0) | ppp_int's differential loop while it holds | met |
+| internal loops' phase margin | >= 45 deg | 60.0 deg (60.0 to 112.0) | ppp_int's differential loop while it holds (a pessimistic break, signoff/pending) | met |
+| held_loops_pm, held_loops_gm (the project's own): every loop of held state 1, double injection to 50 MHz | >= 50 deg, >= 10 dB | 60.6 deg (60.6 to 63.9), 16.7 dB (16.7 to 18.2) | ff_hot (a fold booster; stage C's auto-zero loop) | met |
+| the same at ss, -40 C, 5.5 V (crossings.toml) | >= 50 deg, >= 10 dB | 60.5 deg, 17.2 dB | | met |
+| out_loop (the project's own): ppp_out's own loop alone | >= 45 deg | 62.0 deg (62.0 to 64.1) | ss_cold | met |
 | start-up to 1% | <= 500 us | 38.7 us (25.4 to 38.7) | | met |
 | supply current | <= 600 uA | 207.7 uA | tt | met |
 | noise (stretch) | <= 40 nV/rtHz | 57.2 nV/rtHz (36.2 to 57.2) | ff_hot | missed, stretch: gates nothing |
@@ -67,38 +71,47 @@ scripts' shared helpers, gave every figure the same.
 | logic_route, logic_setup, logic_hold | 0, >= 0 ns, >= 0 ns | 0, 127.7 ns, 0.13 ns | stock OpenROAD flow, slow and fast, 5% derate | met |
 
 Four planted faults stand as [[fault]] entries: a layout slip caught by LVS
-(layout_xnstn_net), an output-stage Miller capacitor a decade small caught by `loops`
-(out_cm2_width), a sequencer phase one half tick early caught by seq_bench
+(layout_xnstn_net), an output-stage Miller capacitor a decade small caught by the short
+`outloop` deck (out_cm2_width, 8.2 deg), a sequencer phase one half tick early caught by seq_bench
 (seq_nul_early), and one tail-mirror finger short in ppp_bias for the model's DEM residual
 (bias_tail_b_fingers). The first three are caught. The fourth moves model_dem_residual to
 0.28 to 0.33%, but signoff cannot count it while that row also misses without the fault
 (0.0068% on the mismatch draw that the core's new devices brought), so it is listed in
 signoff/pending.
 
-Since the run of 9e80ac1 the loops bench also measures a fold booster (64.3 deg) and
-ppp_int's differential and output-CM loops while it holds (60.0 and 75.2 deg). Those two
-had had 4 and 7 deg before 6 pF went on each integrator output, and the second made the
-held states ring near 8.4 MHz at ff_hot, which held now resolves with a 50 ns grid around
-its injections (row held_ring). Two off NMOS a stage from REF to INP balance the gate-side
+The `hloops` bench measures every loop that held state 1 closes in the chip's held
+assembly, with the holding integrators on transistors (their C_AZ levels held at DC by
+1e12 H and a source from a held run): the main loop and the summing-node CMFB by double
+injection, and the integrators' own loops, the auto-zero loops and the six fold boosters
+by two current injections inside their leaves, all to 50 MHz (python/loop_margin.py). The
+main loop has 82.9 to 84.5 deg and 20.1 to 21.9 dB of gain margin; no loop crosses 0 dB
+near the 8.4 MHz ring that the holding integrator's CM loop had before 6 pF went on each
+integrator output. The loops bench's single-stage assemblies still measure the auto-zero
+state's loops in SHT, NUL and open. Two off NMOS a stage from REF to INP balance the gate-side
 switches' leakage at 125 C, which INN alone had drawn (doc/failures.md).
 
-The gain row misses at ff_hot with the input CM at 0 V. The input devices' gm falls with
-their Vds there and the bias tail rises, which DEM does not cancel. The third attempt (a
-drain loop that holds each input device's Vds, and a two-cascode tail) met the row on the
-schematic and core_gain on its own extracted core, but its stage rang at 7.2 MHz in a held
-state at ff_hot, so it was not adopted (signoff/pending, doc/failures.md).
+The gain row misses at ff_hot with the input CM at 0 V, and at both range crossings
+(crossings.toml). The input devices' gm moves with their Vds between the input CM and REF
+and the bias tail moves with the tail node, which DEM does not cancel. `dem` splits the
+figure from its own waveform: each step with a new feedback stage loses about 0.06% while
+that stage's sense gate takes its charge from the tap, which costs 0.031 to 0.035% of gain
+at the locked corners (boundary_term_pct), so the settled gain error at ff_hot, CM 0 is
++0.138 to +0.147%. The fourth attempt (each input device drains into a level that follows
+the tail, and a two-cascode tail) holds gm within 0.018% over the CM range on the block
+bench and gives -0.073 to -0.009% in `dem` on the schematic, but the core is not yet
+redrawn for it and its noise at ff_hot is 83 nV/rtHz, so it is not adopted
+(doc/gain_fourth_attempt.patch, doc/failures.md, signoff/pending).
 
 The input offset is offset_uv, read from OUT: OUT - REF over the gain is what a user of
 the amplifier sees. FB differs from it because the incoming feedback stage's gate charge
 flows through the divider at each change of feedback stage (FB dips by up to 34 mV for
 about 100 ns); that current drops across the 9 Ru leg, so FB reads a few uV to 18 uV off.
 
-With mismatch the six states' gains differ, and OUT steps from state to state: by up to
-+/-7 mV (1.75% of 400 mV) at ff_hot, CM 0, sample 3, settling with a time constant of
-about 2 us after each boundary. That figure was read from the waveforms of the first
-cut's clean-clone CI run (schematic). On the extracted core the model bench gives a step
-of up to 3.1 mV at +40 mV at tt and 3.5 mV at ss_cold (first mismatch sample,
-`make sweeps`, doc/sweeps.md).
+With mismatch the six states' gains differ, and OUT steps from state to state, settling
+with a time constant of about 2 us after each boundary. `dem` prints the largest step
+between consecutive steps' settled averages as ripple_out_pct: 0.56 to 2.46% of the
+400 mV output over the locked corners and samples, largest at ss_cold, CM 0, sample 1
+(CI run of a8ea04e, extracted core).
 The DEM cycle's average cancels the steps; an ADC that samples in step with SYNC over
 whole cycles sees the average.
 
@@ -127,7 +140,9 @@ simulates every bench at the corners and mismatch samples that the locked limits
 (`signoff/skylark_trio.limits.toml`, a copy of the specification's lock) name, and its
 last line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
 everything that failed is on the list of what is not yet met, `signoff/pending`, which CI
-prints; the present design ends OPEN.
+prints; the present design ends OPEN. `signoff/ppp_core.toml` (the drawn core: DRC, LVS
+and its own rows) and `signoff/crossings.toml` (the whole amplifier at the two range
+crossings, rows of the project's own) are run by CI in the same way.
 
 ## Use
 
@@ -139,7 +154,7 @@ OpenROAD with its flow scripts in $FLOW_HOME, Yosys and signoff):
                   # and draws OUT and FB over a DEM cycle in build/demo/dem_cycle.png
     make test     # the tests
 
-Other verbs: `make signoff` (the whole sign-off, as CI runs it), `make build` (the cosim
+Other verbs: `make signoff` (the three configurations' sign-off runs, as CI runs them), `make build` (the cosim
 library, the held-state phase vectors and the drawn core), `make blocks` (block benches
 while designing), `make seq_bench`, `make seq_reset` and `make flow` (the sequencer's
 bench, reset test and OpenROAD flow), `make sweeps` (the model's sweeps over input CM and

@@ -4,8 +4,9 @@ The locked corners pair slow transistors with the lowest supply and fast transis
 the highest. The port ranges also allow the crossings, where the transistors sit at one end
 of their range and the supply at the other, with the resistors and capacitors leaning
 against the transistors. Each block's shortest bench that shows it working was run once at
-both crossings, and the whole chip's `loops` and `held` benches with them. These runs are
-not part of CI. Every figure below is from the schematic (the leaves' hand-written
+both crossings, and the whole chip's `loops` and `held` benches with them (sections 3 to
+6, outside CI). Since 2026-12-23 the whole chip's `dem` and `hloops` run at the crossings
+in CI (section 7). Every figure below is from the schematic (the leaves' hand-written
 netlists with junction areas and estimated wire loads), and none is extracted.
 
 ## 1. Crossings
@@ -122,4 +123,26 @@ margin.
   made by hand at tt, on copies of the run deck in a separate clone of the repository,
   gave at most 0.23 uV. Until commit afd10ed the bench held IN and FBK open,
   so the stage's outputs never reached the loads and it read about 1e-19 A.
-- Nothing was run on the extracted core.
+- Nothing in sections 3 to 5 was run on the extracted core.
+
+## 7. In CI: signoff/crossings.toml
+
+signoff/crossings.toml holds the two crossings as corners, the leaves as in
+signoff/skylark_trio.toml with the extracted core, and rows of the project's own with the
+specification's limits. `dem` runs at both input CMs with two mismatch samples at each
+crossing (signoff runs no fewer than two), and `hloops` at ss, -40 C, 5.5 V, where the loop
+gain is highest. The figures in the next table are from the clean-clone CI run of commit
+a8ea04e (spec/table.md of that run, extracted core).
+
+| row | crossing | worst | range | limit | status |
+|---|---|---|---|---|---|
+| offset_crossings | x_ff_hot, CM 0, sample 1 | +25.2 uV | -5.8 to +25.2 uV | +/-50 uV | met |
+| gain_crossings | x_ff_hot, CM 0, sample 1 | -0.168% | -0.168 to +0.139% | +/-0.1% | not met |
+| held_loops_pm_crossing | x_ss_cold | 60.5 deg | | >= 50 deg | met |
+| held_loops_gm_crossing | x_ss_cold | 17.2 dB | | >= 10 dB | met |
+
+The gain error is -0.168 to -0.041% at x_ff_hot and +0.122 to +0.139% at x_ss_cold, at
+both CMs at the second. The dem runs' settled step averages give -0.121 and -0.118% at
+x_ff_hot, CM 0, and +0.151 to +0.168% at x_ss_cold, with 0.025 to 0.046% of gain lost to
+the boundary charge, so the stages' gm against CM sets the figure at both crossings. It
+is listed in signoff/pending with the gain row.

@@ -77,8 +77,8 @@ as a crossing (doc/crossings.md).
 
 Every figure below is the worst over the three corners, both input common modes (0 V and
 VDD - 1.8 V) and three fixed-seed mismatch samples where the row asks for them. Every
-figure comes from the clean-clone CI run of commit bf0c7c9 on 2026-12-22 (`signoff run
-signoff/skylark_trio.toml` and `signoff run signoff/ppp_core.toml`), in which the core is
+figure comes from the clean-clone CI run of commit a8ea04e on 2026-12-23 (`signoff run` of
+signoff/skylark_trio.toml, signoff/ppp_core.toml and signoff/crossings.toml), in which the core is
 the extracted layout (capacitance only) and every other block is a schematic with junction
 areas and estimated wire loads. signoff labels the analog figures "schematic" because its
 configuration is of kind models.
@@ -87,6 +87,8 @@ configuration is of kind models.
 |---|---|---|---|---|---|
 | input offset, DEM-cycle average | every corner, both CMs | +/-50 uV | +21.6 uV | -4.7 to +21.6 uV | met |
 | gain error, FB over input less one | every corner, both CMs | +/-0.1% | +0.116% | -0.050 to +0.116% | not met (ff_hot, CM 0) |
+| input offset at the range crossings | ss, -40 C, 5.5 V and ff, 125 C, 3.0 V, both CMs, two samples | +/-50 uV | +25.2 uV | -5.8 to +25.2 uV | met |
+| gain error at the range crossings | the same | +/-0.1% | -0.168% | -0.168 to +0.139% | not met (both crossings) |
 | gain, OUT over input | tt | 9.9 to 10.1 V/V | 9.9908 | 9.9908 to 10.0056 | met |
 | gain, OUT over input | every corner | 9.9 to 10.1 V/V | 10.017 | 9.9899 to 10.017 | met |
 | phase margin | each held state | >= 50 deg | 83.4 deg | 83.4 to 84.8 deg | met |
@@ -99,6 +101,10 @@ configuration is of kind models.
 | core transconductance against CM (core_gain) | extracted core alone | +/-0.1% | +0.150% | -0.038 to +0.150% | not met (ff_hot) |
 | model against transistors (model_agreement) | tt, two samples | +/-0.02 pp | +0.0102 pp | +0.0009 to +0.0102 pp | met |
 | DEM residual of the stage mismatches (project row model_dem_residual) | tt, two samples | <= 0.005% | 0.0068% | 0.0041 to 0.0068% | not met |
+| phase margin of every loop of held state 1, double injection (project row held_loops_pm) | three corners; ss, -40 C, 5.5 V | >= 50 deg | 60.5 deg | 60.5 to 63.9 deg | met |
+| gain margin at every -180 deg crossing below 50 MHz (project row held_loops_gm) | three corners; ss, -40 C, 5.5 V | >= 10 dB | 16.7 dB | 16.7 to 18.2 dB | met |
+| step-to-step ripple at OUT, settled step averages | every corner, both CMs, three samples | | 2.46% of 400 mV | 0.56 to 2.46% | not a row |
+| gain lost to the boundary charge (boundary_term_pct) | every corner, both CMs, three samples | | 0.035% | 0.031 to 0.035% | not a row |
 | ring above 2 MHz on FB in a held state (project row held_ring) | each held state | <= 1% of the injection | 0.0073% | 0.0054 to 0.0073% | met |
 | sequencer bench (logic_bench) | Verilator | 0 failures, >= 500 checks | 0 failures | 71,145 checks | met |
 | reset test (logic_reset) | Icarus | 0 unknown outputs | 0 | | met |
@@ -118,18 +124,19 @@ input CM and temperature (figures 2 and 3) is therefore good to about 0.04 pp.
 The gain error misses the limit at the fast and hot corner with the input common mode at
 0 V. There the input devices' transconductance falls with their drain-source voltage, and
 the bias tail's current rises, by a term that DEM does not cancel (core_gain shows the same
-term on the core alone). Three design attempts are recorded in signoff/pending and
+term on the core alone). Four design attempts are recorded in signoff/pending and
 doc/failures.md. At every other corner and at the top of the CM range the gain error is
 within -0.050 to -0.008%.
 
 ## 6. Typical characteristics
 
 Figure 1 gives the offset and gain error of every corner, common mode and mismatch sample
-(whole amplifier, extracted core, CI run of bf0c7c9). Figures 2 and 3 give the gain error
+(whole amplifier, extracted core, CI run of a8ea04e). Figures 2 and 3 give the gain error
 against the input CM and against temperature from the model (`make sweeps`, doc/sweeps.md),
-without mismatch. Figures 4 and 5 show held state 1 at tt: the settling after entering
-it with a -40 to +40 mV step, and its loop gain from a series injection at the FB tap
-(CI run of bf0c7c9, drawn by python/plot_datasheet.py).
+without mismatch. Figure 4 shows held state 1 at tt, the settling after entering it with a -40 to +40 mV
+step, and figure 5 the main loop gain of held state 1 at the three corners, from the
+hloops bench's double injection at the FB tap, to 50 MHz (CI run of a8ea04e, drawn by
+python/plot_datasheet.py).
 
 ![Figure 1: offset and gain error over corners and samples](offset_corners.png)
 
@@ -237,6 +244,8 @@ The items below are open, each with its figure and reason in signoff/pending.
 | item | figure | limit |
 |---|---|---|
 | gain error at ff_hot, CM 0 | +0.116% | +/-0.1% |
+| gain error at the range crossings | -0.168% at ff, 125 C, 3.0 V, CM 0 | +/-0.1% |
+| gain lost to the boundary charge (architecture budget) | 0.035% | 0.02% |
 | core_gain at ff_hot | +0.150% | +/-0.1% |
 | DEM residual of the stage mismatches (project row), and with it the planted fault bias_tail_b_fingers | 0.0068% at tt | 0.005% |
 | white input noise (stretch) | 57.2 nV/rtHz at ff_hot | 40 nV/rtHz |
