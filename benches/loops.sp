@@ -244,6 +244,8 @@ Ifn 0 xg.fn dc 0 ac 0
 Igbn 0 xg.gbn dc 0 ac 0
 Iip 0 ip dc 0 ac 0
 Iin 0 in dc 0 ac 0
+Ifa 0 xi.fa dc 0 ac 0
+Ifb 0 xi.fb dc 0 ac 0
 
 * ==============================================================================
 * Starting point at each corner
@@ -556,21 +558,23 @@ foreach k 1 2
   alter @Icmi[acmag] = 0
 
   * the integrator holding (NUL open), differential, broken at its input gates
+  * The two nodes are the OTA's gates and its fold nodes. A pair across C_AZ (ip/in against
+  * azp/azn) would read C_AZ's own coupling as loop gain.
   if $k = 1
-    alter @Iazp[acmag] = 1
-    alter @Iazn[acmag] = 1
-    alter @Iazn[acphase] = 180
-    ac dec 20 1 1g
-    let h1 = (v(ip)-v(in))/(v(azp)-v(azn))
-    set pa = $curplot
-    alter @Iazp[acmag] = 0
-    alter @Iazn[acmag] = 0
-    alter @Iazn[acphase] = 0
     alter @Iip[acmag] = 1
     alter @Iin[acmag] = 1
     alter @Iin[acphase] = 180
     ac dec 20 1 1g
-    let h2 = (v(azp)-v(azn))/(v(ip)-v(in))
+    let h1 = (v(xi.fa)-v(xi.fb))/(v(ip)-v(in))
+    set pa = $curplot
+    alter @Iip[acmag] = 0
+    alter @Iin[acmag] = 0
+    alter @Iin[acphase] = 0
+    alter @Ifa[acmag] = 1
+    alter @Ifb[acmag] = 1
+    alter @Ifb[acphase] = 180
+    ac dec 20 1 1g
+    let h2 = (v(ip)-v(in))/(v(xi.fa)-v(xi.fb))
     let t = -{$pa}.h1*h2
     let tdb = db(t)
     let tph = 180/pi*cph(t)
@@ -581,9 +585,9 @@ foreach k 1 2
     echo "ugf_inthold_khz = $&ugf_k"
     echo "pm_inthold_deg = $&pm_d"
     echo "pm_deg = $&pm_d"
-    alter @Iip[acmag] = 0
-    alter @Iin[acmag] = 0
-    alter @Iin[acphase] = 0
+    alter @Ifa[acmag] = 0
+    alter @Ifb[acmag] = 0
+    alter @Ifb[acphase] = 0
 
     * the integrator's output-CM loop while it holds
     alter @Iazp[acmag] = 1

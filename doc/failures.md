@@ -385,3 +385,11 @@ three tail currents from ppp_bias differ by at most 0.59% (an operating point of
 bench's auto-zero deck), so most of the mismatch lies in the stages. Cause not found and
 not mended. The row and the fault planted for it (bias_tail_b_fingers) stand in
 signoff/pending; under the fault the row reads 0.28 to 0.33%.
+
+## loops: the holding integrator's loop read across C_AZ
+Seen when the hloops bench read the same loop in the held assembly (89.7 deg at every
+corner, broken at the OTA's gates and fold nodes): the loops bench read 60.0 deg, because
+its two injections were at ip/in and azp/azn, a pair that straddles C_AZ, so C_AZ's own
+coupling counted as loop gain (T near -0.5 up to 50 MHz). Fix: the loops bench breaks the
+loop at the same pair as hloops, and reads 89.7 deg at 1.46 MHz at tt
+(build/sim/co_loops2_tt). The figure was pessimistic, so no earlier row was met falsely.
