@@ -154,6 +154,8 @@ before the cuts of section 3 and on the schematic core.
 | 2026-12-22, commit 1aede02 (configurations and model decks side by side, held's ring grid, loops with the holding integrator's loops and both fold boosters) | 38.2 min | 217.5 CPU-minutes (user 12,948 s, system 102 s) | not taken | 200 | missed by 9%; CI exit 1 (model_dem_residual, see signoff/pending) |
 | 2026-12-22, commit bf0c7c9 (the same, with one fold booster in loops) | 33.4 min | 190.7 CPU-minutes (user 11,341 s, system 99 s) | 185 (ppp_core 9.9, skylark_trio 175.3) | 200 | met, with 95% of the budget |
 | 2026-12-22, commit 506e7cc (the same circuits and decks; shared post-script helpers), shared/ copied beside the clone | 36.0 min | 211.3 CPU-minutes (user 12,575 s, system 103 s) | not taken | 200 | missed by 6%, with every figure equal to that of bf0c7c9 |
+| 2026-12-23, commit a8ea04e (with signoff/crossings.toml, the hloops and outloop benches, loops' starting points, out_cm2_width on outloop), three configurations side by side on every core | 34.7 min | 247.4 CPU-minutes (user 14,759 s, system 83 s) | 286 | 200 | missed by 24%; every run took up to five times as long as in the run of 7941aa7 |
+| 2026-12-23, commit 7941aa7 (the same, with skylark_trio.toml on five of the eight cores and the other configurations in turn on three) | 35.7 min | 195.9 CPU-minutes (user 11,699 s, system 54 s) | 160 | 200 | met, with 98% of the budget |
 
 The last run was timed with `/usr/bin/time -v bash .ci/run` in /work/cirun, with an empty
 HOME and CI=true, beside two or three short jobs of other work on the same machine (an
@@ -279,3 +281,30 @@ decks ran beside the other benches, and the CPU time grows with such contention,
   held path's. Splitting the deck by assembly was not tried.
 - A run's time moves with the load on the machine: the same dem run took 167.7 to 296.3 s
   with none to eight other runs beside it (section 4).
+
+The runs of a8ea04e and 7941aa7 were timed the same way with nothing else running on the
+machine, on the same circuits and decks; only `.ci/run`'s scheduling differs. In the
+first, the three configurations each ran on all eight cores, and the load reached 15 to
+24 runnable processes. The run-minutes of 7941aa7 are given in the next table.
+
+| configuration | bench | runs | run-minutes | shortest and longest run |
+|---|---|---|---|---|
+| crossings | dem (two crossings, both CMs, two samples) | 8 | 24.8 | 2.51 to 3.77 |
+| crossings | hloops (ss, -40 C, 5.5 V) | 1 | 0.6 | |
+| ppp_core | core | 9 | 4.8 | 0.39 to 0.78 |
+| skylark_trio | dem | 18 | 54.9 | 2.40 to 4.13 |
+| skylark_trio | held | 18 | 48.0 | 2.45 to 2.94 |
+| skylark_trio | startup | 3 | 9.0 | 2.77 to 3.22 |
+| skylark_trio | model | 2 | 7.4 | 3.57 to 3.87 |
+| skylark_trio | loops | 3 | 3.1 | 0.78 to 1.29 |
+| skylark_trio | hloops | 3 | 3.0 | 0.80 to 1.21 |
+| skylark_trio | idd | 1 | 2.8 | |
+| skylark_trio | noise, ls, outloop | 10 | 1.6 | |
+
+The loops bench went from 4.3 to 6.1 minutes a run to about 1, since each of its
+operating points now starts from values read at its corner instead of falling back to
+gmin stepping. The fault out_cm2_width reruns the outloop deck (three runs of under a
+second) in place of the loops bench. The faults took 385 s for skylark_trio (mostly
+bias_tail_b_fingers, which reruns the model bench) and 24 s for ppp_core. The model
+bench's run-minutes count its command only; its five ngspice decks run side by side
+inside it.
