@@ -53,7 +53,7 @@ them is the extracted one. Every figure is taken from that run's spec/table.md.
 | phase margin, each held state | >= 50 deg | 83.4 deg (83.4 to 84.8) | ss_cold | met |
 | closed-loop bandwidth, each held state | >= 40 kHz | 76.5 kHz (76.5 to 83.6) | ff_hot | met |
 | settling to 0.01%, each held state | <= 100 us | 21.8 us (18.0 to 21.8) | | met |
-| internal loops' phase margin | >= 45 deg | 60.0 deg (60.0 to 112.0) | ppp_int's differential loop while it holds (a pessimistic break, signoff/pending) | met |
+| internal loops' phase margin | >= 45 deg | 62.0 deg (62.0 to 112.0) | ppp_out's own loop, ss_cold (CI run of 00436a8, after the holding integrator's break was mended) | met |
 | held_loops_pm, held_loops_gm (the project's own): every loop of held state 1, double injection to 50 MHz | >= 50 deg, >= 10 dB | 60.6 deg (60.6 to 63.9), 16.7 dB (16.7 to 18.2) | ff_hot (a fold booster; stage C's auto-zero loop) | met |
 | the same at ss, -40 C, 5.5 V (crossings.toml) | >= 50 deg, >= 10 dB | 60.5 deg, 17.2 dB | | met |
 | out_loop (the project's own): ppp_out's own loop alone | >= 45 deg | 62.0 deg (62.0 to 64.1) | ss_cold | met |

@@ -94,7 +94,7 @@ configuration is of kind models.
 | phase margin | each held state | >= 50 deg | 83.4 deg | 83.4 to 84.8 deg | met |
 | closed-loop bandwidth | each held state | >= 40 kHz | 76.5 kHz | 76.5 to 83.6 kHz | met |
 | settling to 0.01% after entering a held state | each held state | <= 100 us | 21.8 us | 18.0 to 21.8 us | met |
-| internal loops' phase margin | every loop | >= 45 deg | 60.0 deg | 60.0 to 112.0 deg | met |
+| internal loops' phase margin | every loop | >= 45 deg | 62.0 deg | 62.0 to 112.0 deg | met (CI run of 00436a8) |
 | start-up to 1% | supplies from 0 | <= 500 us | 38.7 us | 25.4 to 38.7 us | met |
 | supply current | 5.0 V, 27 C, tt | <= 600 uA | 207.7 uA | | met |
 | white input noise (stretch) | held signal path, .noise | <= 40 nV/rtHz | 57.2 nV/rtHz | 36.2 to 57.2 | missed, gates nothing |

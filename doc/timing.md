@@ -156,6 +156,7 @@ before the cuts of section 3 and on the schematic core.
 | 2026-12-22, commit 506e7cc (the same circuits and decks; shared post-script helpers), shared/ copied beside the clone | 36.0 min | 211.3 CPU-minutes (user 12,575 s, system 103 s) | not taken | 200 | missed by 6%, with every figure equal to that of bf0c7c9 |
 | 2026-12-23, commit a8ea04e (with signoff/crossings.toml, the hloops and outloop benches, loops' starting points, out_cm2_width on outloop), three configurations side by side on every core | 34.7 min | 247.4 CPU-minutes (user 14,759 s, system 83 s) | 286 | 200 | missed by 24%; every run took up to five times as long as in the run of 7941aa7 |
 | 2026-12-23, commit 7941aa7 (the same, with skylark_trio.toml on five of the eight cores and the other configurations in turn on three) | 35.7 min | 195.9 CPU-minutes (user 11,699 s, system 54 s) | 160 | 200 | met, with 98% of the budget |
+| 2026-12-23, commit 00436a8 (the same, with the loops bench's mended break at the holding integrator) | 35.6 min | 196.2 CPU-minutes (user 11,711 s, system 59 s) | not taken | 200 | met, with 98% of the budget |
 
 The last run was timed with `/usr/bin/time -v bash .ci/run` in /work/cirun, with an empty
 HOME and CI=true, beside two or three short jobs of other work on the same machine (an
