@@ -283,8 +283,10 @@ decks ran beside the other benches, and the CPU time grows with such contention,
 - A run's time moves with the load on the machine: the same dem run took 167.7 to 296.3 s
   with none to eight other runs beside it (section 4).
 
-The runs of a8ea04e and 7941aa7 were timed the same way with nothing else running on the
-machine, on the same circuits and decks; only `.ci/run`'s scheduling differs. In the
+The runs of a8ea04e and 7941aa7 were timed the same way, on the same circuits and decks;
+only `.ci/run`'s scheduling differs. Nothing else ran beside the first; beside the second
+one loops run of about 1.6 minutes ran on one core, and beside the run of 00436a8 only a
+plot script of a few seconds. In the
 first, the three configurations each ran on all eight cores, and the load reached 15 to
 24 runnable processes. The run-minutes of 7941aa7 are given in the next table.
 
