@@ -37,11 +37,12 @@ file; levels `ppp_core` (the block to be drawn), `ppp_analog`, `skylark_trio`.
 
 The figures below come from the clean-clone CI run of commit a8ea04e on 2026-12-23
 (`.ci/run`: `signoff run` on signoff/ppp_core.toml, signoff/skylark_trio.toml and
-signoff/crossings.toml, all three SIGNOFF OPEN, exit 0), on the extracted core, over the
-three locked corners (the crossings where a row says so), both input common modes and
-three mismatch samples where the row asks for them (two at the crossings). signoff labels
-the analog figures "schematic" because the configurations are of kind models; the core in
-them is the extracted one. Every figure is taken from that run's spec/table.md.
+signoff/crossings.toml, all three SIGNOFF OPEN, exit 0), on the extracted core, at
+REF 1.0 V, over the three locked corners (the crossings where a row says so), both input
+common modes and three mismatch samples where the row asks for them (two at the
+crossings). signoff labels the analog figures "schematic" because the configurations are
+of kind models; the core in them is the extracted one. Every figure is taken from that
+run's spec/table.md.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
@@ -51,7 +52,7 @@ them is the extracted one. Every figure is taken from that run's spec/table.md.
 | function_tt, gain at typical | 9.9 to 10.1 V/V | 9.9908 to 10.0056 | tt, both CMs | met |
 | function, every corner | 9.9 to 10.1 V/V | 9.9899 to 10.017 | ff_hot cmtop 0 | met |
 | phase margin, each held state | >= 50 deg | 83.4 deg (83.4 to 84.8) | ss_cold | met |
-| closed-loop bandwidth, each held state | >= 40 kHz | 76.5 kHz (76.5 to 83.6) | ff_hot | met |
+| closed-loop bandwidth, each held state | >= 40 kHz | 76.5 kHz (76.5 to 83.6), read against the response at about 17 kHz, not DC, so high | ff_hot | met |
 | settling to 0.01%, each held state | <= 100 us | 21.8 us (18.0 to 21.8) | | met |
 | internal loops' phase margin | >= 45 deg | 62.0 deg (62.0 to 112.0) | ppp_out's own loop, ss_cold (CI run of 00436a8, after the holding integrator's break was mended) | met |
 | held_loops_pm, held_loops_gm (the project's own): every loop of held state 1, double injection to 50 MHz | >= 50 deg, >= 10 dB | 60.6 deg (60.6 to 63.9), 16.7 dB (16.7 to 18.2) | ff_hot (a fold booster; stage C's auto-zero loop) | met |

@@ -83,7 +83,12 @@ of 21b0112, before the time cuts ("Bench times", section 3).
 | loops | x_ss_cold | lowest PM 62.8 deg (ppp_out's own loop with PHO open), summing-node CMFB 75.2 deg and 81.5 deg in the dead band, auto-zero loop 83.2 deg at 227.5 kHz, auto-zero-state CM loop 129.0 (NUL), 64.8 (SHT) and 64.7 deg (open), integrator CM loop 98.8 deg | met: every loop >= 45 deg (designed >= 50 deg) | `signoff sim benches/crossings.toml loops --corner x_ss_cold -j 1 --out build/sim/cross_loops_xss --samples 0`, 05:08 |
 | loops | x_ff_hot | lowest PM 66.5 deg (ppp_out's own loop), CMFB 86.1 and 83.1 deg, auto-zero loop 82.6 deg at 113.5 kHz, auto-zero-state CM loop 147.2, 72.0 and 72.0 deg, integrator CM loop 110.3 deg | met: as above | `signoff sim benches/crossings.toml loops --corner x_ff_hot -j 1 --out build/sim/cross_loops_xff --samples 0`, 05:15 |
 | held, state 1 | x_ss_cold | settle_us 14.3, pm_deg 85.0 (86.1 at 40 mV, 85.0 at 0 mV), loop UGF 118.6 kHz, bw_khz 102.0 | met: settling <= 100 us (60 designed), PM >= 50 deg (55), bandwidth >= 40 kHz (60) | `signoff sim benches/crossings.toml held --corner x_ss_cold -j 1 --out build/sim/cross_held_xss --samples 0 --at state=1`, 05:12 |
-| held, state 1 | x_ff_hot | settle_us 26.1, pm_deg 84.9 (85.4, 84.9), loop UGF 56.1 kHz, bw_khz 61.4 | met: the three rows. Thin: bandwidth 2% above the designed 60 kHz | `signoff sim benches/crossings.toml held --corner x_ff_hot -j 1 --out build/sim/cross_held_xff --samples 0 --at state=1`, 05:15 |
+| held, state 1 | x_ff_hot | settle_us 26.1, pm_deg 84.9 (85.4, 84.9), loop UGF 56.1 kHz, bw_khz 61.4 | met: the three rows. Thin: bandwidth as read 2% above the designed 60 kHz, and the readout reads high | `signoff sim benches/crossings.toml held --corner x_ff_hot -j 1 --out build/sim/cross_held_xff --samples 0 --at state=1`, 05:15 |
+
+The held post script reads bw_khz as the -3 dB point of |H| against its value at the
+lowest bin of its 59 us window, about 17 kHz, not against the DC gain. That bin already
+lies below the DC gain, so bw_khz reads high, and the margin over the designed 60 kHz at
+x_ff_hot is not shown.
 
 ## 5. Misses
 
@@ -111,7 +116,8 @@ named below are proposals.
 The main loop's UGF in held at x_ff_hot, 56.1 kHz, lies below the 60 kHz at 125 C that
 ppp_out's budget asks for. ppp_out meets it on its own bench (89.7 kHz) against stand-in
 stages of 150 uS, while the real stages give 94 uS at 125 C (gm_dc), so the shortfall
-comes from the stages' gm at 125 C. The bandwidth row holds with 61.4 kHz. A tail current
+comes from the stages' gm at 125 C. The bandwidth row holds with 61.4 kHz as read against
+the response at about 17 kHz, not DC, so high (section 4). A tail current
 that rises with temperature, or a smaller Miller capacitor in ppp_out, would restore the
 margin.
 

@@ -75,13 +75,13 @@ as a crossing (doc/crossings.md).
 
 ## 5. Electrical characteristics
 
-Every figure below is the worst over the three corners, both input common modes (0 V and
-VDD - 1.8 V) and three fixed-seed mismatch samples where the row asks for them. Every
-figure comes from the clean-clone CI run of commit a8ea04e on 2026-12-23 (`signoff run` of
-signoff/skylark_trio.toml, signoff/ppp_core.toml and signoff/crossings.toml), in which the core is
-the extracted layout (capacitance only) and every other block is a schematic with junction
-areas and estimated wire loads. signoff labels the analog figures "schematic" because its
-configuration is of kind models.
+Every figure below is at REF 1.0 V, the worst over the three corners, both input common
+modes (0 V and VDD - 1.8 V) and three fixed-seed mismatch samples where the row asks for
+them. Every figure comes from the clean-clone CI run of commit a8ea04e on 2026-12-23
+(`signoff run` of signoff/skylark_trio.toml, signoff/ppp_core.toml and
+signoff/crossings.toml), in which the core is the extracted layout (capacitance only) and
+every other block is a schematic with junction areas and estimated wire loads. signoff
+labels the analog figures "schematic" because its configuration is of kind models.
 
 | parameter | condition | limit | worst figure | range | status |
 |---|---|---|---|---|---|
@@ -111,6 +111,14 @@ configuration is of kind models.
 | routing (logic_route) | stock OpenROAD flow, sky130hd | 0 violations | 0 | | met |
 | setup and hold slack (logic_setup, logic_hold) | slow and fast, 5% derate | >= 0 ns | 127.7 ns, 0.13 ns | | met |
 
+At 125 C the offset grows as REF rises above the input CM, because the leakage of FB's
+off switches grows with the voltage across them (doc/failures.md). Every bench runs with
+REF at 1.0 V, so no figure here is at another REF.
+
+The held bench reads the closed-loop bandwidth as the -3 dB point of |H| against its value
+at the lowest bin of its 59 us window, about 17 kHz, not against the DC gain. That bin
+already lies below the DC gain, so the bandwidth figures read high.
+
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the bench runs
 .noise on the held signal path with the holding integrators' outputs as DC sources, which
 leaves out the auto-zero noise folding.
@@ -125,8 +133,10 @@ The gain error misses the limit at the fast and hot corner with the input common
 0 V. There the input devices' transconductance falls with their drain-source voltage, and
 the bias tail's current rises, by a term that DEM does not cancel (core_gain shows the same
 term on the core alone). Four design attempts are recorded in signoff/pending and
-doc/failures.md. At every other corner and at the top of the CM range the gain error is
-within -0.050 to -0.008%.
+doc/failures.md. Elsewhere at the three sign-off corners, ff_hot with the CM at the top
+included, the gain error is within -0.050 to -0.008%. At the crossing ss, -40 C, 5.5 V
+it misses at both CMs, +0.122 to +0.139%, and at the crossing ff, 125 C, 3.0 V at CM 0
+(doc/crossings.md, section 7).
 
 ## 6. Typical characteristics
 
@@ -153,8 +163,8 @@ python/plot_datasheet.py).
 The stages draw no DC current from INP and INN, but the switched gate charge of the
 rotation and, at 125 C, the leakage of the off gate-side switches give each input an
 average current. The table gives the average currents over a DEM cycle at +40 mV from the
-dem bench (CI run of bf0c7c9, three samples each, the spread between samples below
-0.3 nA). A positive current flows into the pin.
+dem bench at REF 1.0 V (CI run of bf0c7c9, three samples each, the spread between samples
+below 0.3 nA). A positive current flows into the pin.
 
 | corner | input CM | INP (nA) | INN (nA) | INP - INN at +40 mV (nA) | mean current (nA) |
 |---|---|---|---|---|---|
@@ -244,7 +254,7 @@ The items below are open, each with its figure and reason in signoff/pending.
 | item | figure | limit |
 |---|---|---|
 | gain error at ff_hot, CM 0 | +0.116% | +/-0.1% |
-| gain error at the range crossings | -0.168% at ff, 125 C, 3.0 V, CM 0 | +/-0.1% |
+| gain error at the range crossings | -0.168% at ff, 125 C, 3.0 V, CM 0; +0.122 to +0.139% at ss, -40 C, 5.5 V, both CMs | +/-0.1% |
 | gain lost to the boundary charge (architecture budget) | 0.035% | 0.02% |
 | core_gain at ff_hot | +0.150% | +/-0.1% |
 | DEM residual of the stage mismatches (project row), and with it the planted fault bias_tail_b_fingers | 0.0068% at tt | 0.005% |

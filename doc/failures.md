@@ -393,3 +393,10 @@ its two injections were at ip/in and azp/azn, a pair that straddles C_AZ, so C_A
 coupling counted as loop gain (T near -0.5 up to 50 MHz). Fix: the loops bench breaks the
 loop at the same pair as hloops, and reads 89.7 deg at 1.46 MHz at tt
 (build/sim/co_loops2_tt). The figure was pessimistic, so no earlier row was met falsely.
+
+## held: the closed-loop bandwidth read against the lowest bin, not DC
+The held post script's bandwidth_3db (python/ppp_meas.py) takes |H| at the lowest bin of
+its 59 us window, about 17 kHz, as the reference for the -3 dB point. For the held loop's
+bandwidth that bin already lies below the DC gain, so the -3 dB point lies later and every
+held bandwidth in these documents (bw_khz) reads high. Not yet mended: reading it against
+the step's own DC gain is a bench change left for a later issue.
