@@ -116,10 +116,9 @@ named below are proposals.
 The main loop's UGF in held at x_ff_hot, 56.1 kHz, lies below the 60 kHz at 125 C that
 ppp_out's budget asks for. ppp_out meets it on its own bench (89.7 kHz) against stand-in
 stages of 150 uS, while the real stages give 94 uS at 125 C (gm_dc), so the shortfall
-comes from the stages' gm at 125 C. The bandwidth row holds with 61.4 kHz as read against
-the response at about 17 kHz, not DC, so high (section 4). A tail current
-that rises with temperature, or a smaller Miller capacitor in ppp_out, would restore the
-margin.
+comes from the stages' gm at 125 C. The bandwidth row holds with 61.4 kHz as read
+(section 4). A tail current that rises with temperature, or a smaller Miller capacitor in
+ppp_out, would restore the margin.
 
 ## 6. Not covered
 

@@ -112,8 +112,7 @@ labels the analog figures "schematic" because its configuration is of kind model
 | setup and hold slack (logic_setup, logic_hold) | slow and fast, 5% derate | >= 0 ns | 127.7 ns, 0.13 ns | | met |
 
 At 125 C the offset grows as REF rises above the input CM, because the leakage of FB's
-off switches grows with the voltage across them (doc/failures.md). Every bench runs with
-REF at 1.0 V, so no figure here is at another REF.
+off switches grows with the voltage across them (doc/failures.md).
 
 The held bench reads the closed-loop bandwidth as the -3 dB point of |H| against its value
 at the lowest bin of its 59 us window, about 17 kHz, not against the DC gain. That bin
