@@ -140,7 +140,7 @@ against 18.957, 85.127 and 80.413 at 1e-3.
 
 ## 6. Whole CI runs
 
-The whole `.ci/run` has been timed eight times on a clean clone. The first three ran
+The whole `.ci/run` has been timed thirteen times on a clean clone. The first three ran
 before the cuts of section 3 and on the schematic core.
 
 | run | wall time on 8 cores | CPU time of the whole run | ngspice run-minutes | budget | status |
@@ -157,8 +157,9 @@ before the cuts of section 3 and on the schematic core.
 | 2026-12-23, commit a8ea04e (with signoff/crossings.toml, the hloops and outloop benches, loops' starting points, out_cm2_width on outloop), three configurations side by side on every core | 34.7 min | 247.4 CPU-minutes (user 14,759 s, system 83 s) | 286 | 200 | missed by 24%; every run took up to five times as long as in the run of 7941aa7 |
 | 2026-12-23, commit 7941aa7 (the same, with skylark_trio.toml on five of the eight cores and the other configurations in turn on three) | 35.7 min | 195.9 CPU-minutes (user 11,699 s, system 54 s) | 160 | 200 | met, with 98% of the budget |
 | 2026-12-23, commit 00436a8 (the same, with the loops bench's mended break at the holding integrator) | 35.6 min | 196.2 CPU-minutes (user 11,711 s, system 59 s) | not taken | 200 | met, with 98% of the budget |
+| 2026-12-23, commit 43d3cf0 (the same circuits and benches; documents only), shared/ beside the clone, nothing else running | 31.6 min | 174.1 CPU-minutes (user 10,332 s, system 115 s) | not taken | 200 | met, with 87% of the budget |
 
-The last run was timed with `/usr/bin/time -v bash .ci/run` in /work/cirun, with an empty
+The run of d6bad3b was timed with `/usr/bin/time -v bash .ci/run` in /work/cirun, with an empty
 HOME and CI=true, beside two or three short jobs of other work on the same machine (an
 OpenROAD flow on two cores and single ngspice runs). The run-minutes of each bench are the
 wall times of its run folders (from the deck's creation to the end of its log), with one
